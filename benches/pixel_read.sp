@@ -1,0 +1,189 @@
+pixel_read.sp: ridge, valley and replica read on one column line
+* ------------------------------------------------------------
+* pixel_read.sp   Ridge, valley and replica rows on one column
+* ------------------------------------------------------------
+.include cells/replica.spice
+
+* ------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------
+vsup   vdd   0      {vdd}
+iref   vdd   irefs  1u
+rirefs irefs iref   1k
+xbias  vdd 0 iref vbn vcn vbp vpre vx vr column_bias
+
+* comparator preamplifier load on vbp, estimate
+cvbp   vbp   0      20f
+
+* tail gates of the 14 other pixels on vbn, estimate
+cvbn   vbn   0      400f
+
+* ------------------------------------------------------------
+* Column line
+* ------------------------------------------------------------
+* comparator input and line, estimate
+ccol   col   0      50f
+* read switch junctions of the 14 other pixels, estimate
+cjcol  col   0      35f
+
+* ------------------------------------------------------------
+* Pixels, one row each
+* ------------------------------------------------------------
+xridge vdd 0 plate_ridge col sel_ridge sel_b_ridge pre_ridge pre_b_ridge
++      share_ridge share_b_ridge amp_ridge amp_b_ridge vbn vcn vpre vx vr pixel
+cfr    plate_ridge  0 43f
+
+xvalley vdd 0 plate_valley col sel_valley sel_b_valley pre_valley pre_b_valley
++      share_valley share_b_valley amp_valley amp_b_valley vbn vcn vpre vx vr pixel
+cfv    plate_valley 0 0.1f
+
+xrep   vdd 0 col sel_rep sel_b_rep pre_rep pre_b_rep
++      share_rep share_b_rep amp_rep amp_b_rep vbn vcn vpre vx vr replica
+
+* ------------------------------------------------------------
+* Phase lines through 1 kOhm, rows at 0.5, 2.5 and 4.5 us
+* ------------------------------------------------------------
+vsel_ridge      sel_ridges 0 pwl(0n 0 520n 0 522n {vdd} 2520n {vdd} 2522n 0)
+rsel_ridge      sel_ridges sel_ridge 1k
+csel_ridge      sel_ridge 0 3f
+vsel_b_ridge    sel_b_ridges 0 pwl(0n {vdd} 520n {vdd} 522n 0 2520n 0 2522n {vdd})
+rsel_b_ridge    sel_b_ridges sel_b_ridge 1k
+csel_b_ridge    sel_b_ridge 0 3f
+vpre_ridge      pre_ridges 0 pwl(0n {vdd} 875n {vdd} 877n 0 2520n 0 2522n {vdd})
+rpre_ridge      pre_ridges pre_ridge 1k
+cpre_ridge      pre_ridge 0 3f
+vpre_b_ridge    pre_b_ridges 0 pwl(0n 0 875n 0 877n {vdd} 2520n {vdd} 2522n 0)
+rpre_b_ridge    pre_b_ridges pre_b_ridge 1k
+cpre_b_ridge    pre_b_ridge 0 3f
+vshare_ridge    share_ridges 0 pwl(0n 0 937.5n 0 939.5n {vdd} 1625n {vdd} 1627n 0)
+rshare_ridge    share_ridges share_ridge 1k
+cshare_ridge    share_ridge 0 3f
+vshare_b_ridge  share_b_ridges 0 pwl(0n {vdd} 937.5n {vdd} 939.5n 0 1625n 0 1627n {vdd})
+rshare_b_ridge  share_b_ridges share_b_ridge 1k
+cshare_b_ridge  share_b_ridge 0 3f
+vamp_ridge      amp_ridges 0 pwl(0n 0 1687.5n 0 1689.5n {vdd} 2500n {vdd} 2502n 0)
+ramp_ridge      amp_ridges amp_ridge 1k
+camp_ridge      amp_ridge 0 3f
+vamp_b_ridge    amp_b_ridges 0 pwl(0n {vdd} 1687.5n {vdd} 1689.5n 0 2500n 0 2502n {vdd})
+ramp_b_ridge    amp_b_ridges amp_b_ridge 1k
+camp_b_ridge    amp_b_ridge 0 3f
+vsel_valley     sel_valleys 0 pwl(0n 0 2520n 0 2522n {vdd} 4520n {vdd} 4522n 0)
+rsel_valley     sel_valleys sel_valley 1k
+csel_valley     sel_valley 0 3f
+vsel_b_valley   sel_b_valleys 0 pwl(0n {vdd} 2520n {vdd} 2522n 0 4520n 0 4522n {vdd})
+rsel_b_valley   sel_b_valleys sel_b_valley 1k
+csel_b_valley   sel_b_valley 0 3f
+vpre_valley     pre_valleys 0 pwl(0n {vdd} 2875n {vdd} 2877n 0 4520n 0 4522n {vdd})
+rpre_valley     pre_valleys pre_valley 1k
+cpre_valley     pre_valley 0 3f
+vpre_b_valley   pre_b_valleys 0 pwl(0n 0 2875n 0 2877n {vdd} 4520n {vdd} 4522n 0)
+rpre_b_valley   pre_b_valleys pre_b_valley 1k
+cpre_b_valley   pre_b_valley 0 3f
+vshare_valley   share_valleys 0 pwl(0n 0 2937.5n 0 2939.5n {vdd} 3625n {vdd} 3627n 0)
+rshare_valley   share_valleys share_valley 1k
+cshare_valley   share_valley 0 3f
+vshare_b_valley share_b_valleys 0 pwl(0n {vdd} 2937.5n {vdd} 2939.5n 0 3625n 0 3627n {vdd})
+rshare_b_valley share_b_valleys share_b_valley 1k
+cshare_b_valley share_b_valley 0 3f
+vamp_valley     amp_valleys 0 pwl(0n 0 3687.5n 0 3689.5n {vdd} 4500n {vdd} 4502n 0)
+ramp_valley     amp_valleys amp_valley 1k
+camp_valley     amp_valley 0 3f
+vamp_b_valley   amp_b_valleys 0 pwl(0n {vdd} 3687.5n {vdd} 3689.5n 0 4500n 0 4502n {vdd})
+ramp_b_valley   amp_b_valleys amp_b_valley 1k
+camp_b_valley   amp_b_valley 0 3f
+vsel_rep        sel_reps 0 pwl(0n 0 4520n 0 4522n {vdd} 6520n {vdd} 6522n 0)
+rsel_rep        sel_reps sel_rep 1k
+csel_rep        sel_rep 0 3f
+vsel_b_rep      sel_b_reps 0 pwl(0n {vdd} 4520n {vdd} 4522n 0 6520n 0 6522n {vdd})
+rsel_b_rep      sel_b_reps sel_b_rep 1k
+csel_b_rep      sel_b_rep 0 3f
+vpre_rep        pre_reps 0 pwl(0n {vdd} 4875n {vdd} 4877n 0 6520n 0 6522n {vdd})
+rpre_rep        pre_reps pre_rep 1k
+cpre_rep        pre_rep 0 3f
+vpre_b_rep      pre_b_reps 0 pwl(0n 0 4875n 0 4877n {vdd} 6520n {vdd} 6522n 0)
+rpre_b_rep      pre_b_reps pre_b_rep 1k
+cpre_b_rep      pre_b_rep 0 3f
+vshare_rep      share_reps 0 pwl(0n 0 4937.5n 0 4939.5n {vdd} 5625n {vdd} 5627n 0)
+rshare_rep      share_reps share_rep 1k
+cshare_rep      share_rep 0 3f
+vshare_b_rep    share_b_reps 0 pwl(0n {vdd} 4937.5n {vdd} 4939.5n 0 5625n 0 5627n {vdd})
+rshare_b_rep    share_b_reps share_b_rep 1k
+cshare_b_rep    share_b_rep 0 3f
+vamp_rep        amp_reps 0 pwl(0n 0 5687.5n 0 5689.5n {vdd} 6500n {vdd} 6502n 0)
+ramp_rep        amp_reps amp_rep 1k
+camp_rep        amp_rep 0 3f
+vamp_b_rep      amp_b_reps 0 pwl(0n {vdd} 5687.5n {vdd} 5689.5n 0 6500n 0 6502n {vdd})
+ramp_b_rep      amp_b_reps amp_b_rep 1k
+camp_b_rep      amp_b_rep 0 3f
+
+* ------------------------------------------------------------
+* Window floor, separate pixel and bias swept in unity gain
+* ------------------------------------------------------------
+vsupw  vddw  0      {vdd}
+irefw  vdd   irefws 1u
+rirefw irefws irefw 1k
+xbiasw vdd 0 irefw vbnw vcnw vbpw vprew vxw vrw column_bias
+vonw   onw   0      {vdd}
+xwin   vddw 0 platew colw onw 0 0 onw 0 onw 0 onw
++      vbnw vcnw vprew vxw vrw pixel
+vpw    psw   0      dc 1.2
+rpw    psw   platew 1k
+
+.control
+set num_threads=1
+
+* window floor, where the tail current is 5 % below its value at vpre
+save i(vsupw) v(vprew) v(platew)
+op
+let vpre_dc = v(vprew)
+set vpre_val = "$&vpre_dc"
+dc vpw 0.3 1.6 0.002
+let itail = -i(vsupw)
+meas dc itail_vpre find itail at=$vpre_val
+let itail_edge = 0.95*itail_vpre
+meas dc window_floor_v find v(platew) when itail=itail_edge rise=1
+set floor_val = "$&window_floor_v"
+
+save v(vdd) v(col) v(plate_valley) v(xridge.o) v(xvalley.o) v(xrep.xpix.o)
++ v(xridge.xcore.tail) v(xvalley.xcore.tail) v(xrep.xpix.xcore.tail)
++ @m.xridge.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xridge.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xvalley.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvalley.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrep.xpix.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrep.xpix.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+tran 1n 6600n 0 10n
+
+* levels at the strobe
+meas tran ridge_v   find v(col) at=2375n
+meas tran valley_v  find v(col) at=4375n
+meas tran replica_v find v(col) at=6375n
+meas tran valley_share_v find v(plate_valley) at=3620n
+let swing_mv = 1000*(valley_v - ridge_v)
+let replica_offset_mv = 1000*(replica_v - (ridge_v + valley_v)/2)
+let valley_floor_gap_mv = 1000*(valley_share_v - $floor_val)
+
+* headroom of M2 and M4 at the strobe
+let ridge_m2  = v(xridge.o) - v(xridge.xcore.tail) - abs(@m.xridge.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let ridge_m4  = v(vdd) - v(xridge.o) - abs(@m.xridge.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let valley_m2 = v(xvalley.o) - v(xvalley.xcore.tail) - abs(@m.xvalley.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let valley_m4 = v(vdd) - v(xvalley.o) - abs(@m.xvalley.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let rep_m2    = v(xrep.xpix.o) - v(xrep.xpix.xcore.tail) - abs(@m.xrep.xpix.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let rep_m4    = v(vdd) - v(xrep.xpix.o) - abs(@m.xrep.xpix.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran ridge_m2_headroom_v   find ridge_m2  at=2375n
+meas tran ridge_m4_headroom_v   find ridge_m4  at=2375n
+meas tran valley_m2_headroom_v  find valley_m2 at=4375n
+meas tran valley_m4_headroom_v  find valley_m4 at=4375n
+meas tran replica_m2_headroom_v find rep_m2    at=6375n
+meas tran replica_m4_headroom_v find rep_m4    at=6375n
+
+echo "ridge_v = $&ridge_v"
+echo "valley_v = $&valley_v"
+echo "replica_v = $&replica_v"
+echo "swing_mv = $&swing_mv"
+echo "replica_offset_mv = $&replica_offset_mv"
+echo "valley_share_v = $&valley_share_v"
+echo "window_floor_v = $floor_val"
+echo "valley_floor_gap_mv = $&valley_floor_gap_mv"
+.endc
+.end

@@ -1,0 +1,114 @@
+* ------------------------------------------------------------
+* pixel.spice   Charge-sharing pixel with shield-driving OTA
+* ------------------------------------------------------------
+
+* ------------------------------------------------------------
+* Pixel
+* ------------------------------------------------------------
+.subckt pixel vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
++ vbn vcn vpre vx vr
+xcore vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
++     vbn vcn vpre vx vr o o n x shield pixel_core
+.ends pixel
+
+* ------------------------------------------------------------
+* Pixel core, OTA output (od) apart from its loads (o)
+* ------------------------------------------------------------
+* The split exists only so that the stability testbench can break the
+* loop at O; the pixel joins od and o.
+.subckt pixel_core vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
++ vbn vcn vpre vx vr od o n x shield
+
+* ------------------------------------------------------------
+* OTA
+* ------------------------------------------------------------
+* input pair, L = 1 for an open-loop gain near 100 at a small plate load
+xm1  d1   plate tail vss sky130_fd_pr__nfet_01v8 w=2  l=1    as=0.58 ad=0.58 ps=4.58  pd=4.58
+xm2  od   n     tail vss sky130_fd_pr__nfet_01v8 w=2  l=1    as=0.58 ad=0.58 ps=4.58  pd=4.58
+
+* wide mirror for a low V_SG, which sets the window ceiling at slow_cold
+xm3  d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=1    as=5.8  ad=5.8  ps=40.58 pd=40.58
+xm4  od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=1    as=5.8  ad=5.8  ps=40.58 pd=40.58
+
+* cascode, gate parked at vss when the pixel is not selected
+xm6  tail cg    mid  vss sky130_fd_pr__nfet_01v8 w=3  l=0.5  as=0.87 ad=0.87 ps=6.58  pd=6.58
+* tail, 1.5x the reference device for 1.5 uA
+xm5  mid  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=2   as=0.44 ad=0.44 ps=3.58  pd=3.58
+
+* cascode gate select
+xcgn vcn  sel   cg   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgp vcn  sel_b cg   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcgd cg   sel_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* ------------------------------------------------------------
+* Capacitors, 2 x 2 um MIM units
+* ------------------------------------------------------------
+* sharing capacitor, one unit
+xcx  x    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* feedback, one unit from O to N (bottom plate on the driven side)
+xc2  n    o     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* gain setting, six units from N to vss, so G = 1 + C1/C2 = 7
+xc1a n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1b n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1c n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1d n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1e n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1f n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* ------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------
+* precharge and park, P to vpre, PMOS alone near 0.68 VDD, 20 kOhm at slow_cold
+xspre  plate pre_b   vpre  vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* The PMOS halves of the share, restore, short and shield switches sit
+* in an n-well tied to the shield. The shield follows P and O whenever
+* these switches conduct, so V_BS stays near zero and the switches still
+* conduct near 0.9 V at slow_cold, where a well on vdd would not.
+
+* share, P to X
+xshn   plate share   x     vss    sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xshp   plate share_b x     shield sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* restore, P to vr
+xsrs   plate amp_b   vr    shield sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* X to vx in precharge and amplify, NMOS alone near 0.42 VDD
+xsxp   x     pre     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsxa   x     amp     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* O-N short, closed while amp is low
+xsfn   o     amp_b   n     vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsfp   o     amp     n     shield sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+
+* shield drive, closed while amp is low
+xsdn   o     amp_b   shield vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsdp   o     amp     shield shield sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+
+* read, O to the column line
+xsrn   o     sel     col   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsrp   o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=6    l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* ------------------------------------------------------------
+* Estimated plate and wire loads
+* ------------------------------------------------------------
+* plate structure estimates, 40 um met5 plate over the met4 shield
+cps    plate  shield 135f
+csh    shield vss    60f
+cwall  plate  vss    5f
+
+* MIM bottom plate of C2 to substrate, about 0.5 fF a unit; the other
+* units have their bottom plates on vss
+cbo    o      vss    0.5f
+
+* wiring
+cwo    o      vss    2f
+cwn    n      vss    1f
+cwx    x      vss    1f
+cwp    plate  vss    1f
+cwd    d1     vss    1f
+cwt    tail   vss    1f
+
+.ends pixel_core

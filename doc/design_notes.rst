@@ -1,0 +1,64 @@
+============
+Design notes
+============
+
+Each entry is a failure met while the column was designed, with its cause
+and the fix that was made. Figures come from schematic simulations at the
+corner named.
+
+1. Latch decisions that depended on the time step
+-------------------------------------------------
+
+At default tolerances and a 10 ns maximum step, 9 of 181 comparator
+decisions in the comparator bench came out wrong, some with 70 mV at the
+preamplifier output. The StrongARM resolves inside one time step, and Newton
+can settle it in either state. The sign-off configuration sets reltol=1e-4
+for every simulation, which gave no wrong decision against a 0.1 ns step run
+at all three corners.
+
+2. Comparator hysteresis
+------------------------
+
+The StrongARM outputs first drove the upper NMOS of the SR latch's NAND
+stacks, whose gate load depends on the stored bit. The comparator showed
+2.5 mV of hysteresis. The latch inputs now drive the lower NMOS, and the
+hysteresis fell to the 0.25 mV resolution of the ramp.
+
+3. Preamplifier tail current
+----------------------------
+
+A single 10/2 tail device mirrored from a 2/2 diode gave 5.9 uA instead of
+5 uA, because its width is far from the diode's. The tail is now five 2/2
+devices beside the 2/2 diode and carries 4.9 uA at typical.
+
+4. StrongARM kickback
+---------------------
+
+With 2/0.3 input devices the kickback on the column line through 100 kOhm
+was 4.6 mV at typical and 7.5 mV at fast_hot. Inputs of 1/0.3 halved it
+with no loss of speed that matters at an 8 MHz strobe.
+
+5. DAC settling set by the string
+---------------------------------
+
+Each tree node hangs on a string tap through closed switches, about 3 pF on
+the 300 kOhm string in all. A code step moves the taps themselves by up to
+35 mV for the step from 31 to 32, and the string recovers with a time
+constant near 100 ns. The switch resistance is not the limit. The step
+settles to half an LSB in 392 ns at slow_cold, inside the 875 ns amplify
+phase.
+
+6. Controller input named bit
+-----------------------------
+
+bit is a reserved word in SystemVerilog, so the controller's comparator
+input is comp_bit. The SPICE side connects by position and keeps the name
+bit on the column and the top level.
+
+7. Trim start after reset
+-------------------------
+
+A two-flop synchroniser on the release of rst_n delays the start of the
+bias wait by two clocks. The trim therefore starts on the 18th rising clock
+edge after rst_n rises and trim_done rises on the 114th. The column and
+margin testbenches time their row selects from that edge.
