@@ -62,3 +62,45 @@ A two-flop synchroniser on the release of rst_n delays the start of the
 bias wait by two clocks. The trim therefore starts on the 18th rising clock
 edge after rst_n rises and trim_done rises on the 114th. The column and
 margin testbenches time their row selects from that edge.
+
+8. Low open-loop gain of the pixel OTA
+--------------------------------------
+
+With 2/0.5 input devices and a 10/0.5 mirror the open-loop gain was about
+66. Both pairs were lengthened to L = 1, which gives 90 to 130.
+
+9. Tail device in triode
+------------------------
+
+With a 60 um cascode bias resistor in column_bias the tail device had only
+0.113 V across it. The resistor is now 150 um long.
+
+10. Charge injection at the amp edge
+------------------------------------
+
+Large short and shield switches moved every output level down by about
+165 mV and put the centre at 0.50 VDD. Smaller, balanced transmission gates
+bring the step on N to about 4 mV.
+
+11. Plate-loop switches off at slow_cold
+----------------------------------------
+
+With their wells on vdd the short and shield PMOS were 1.14 MOhm near 0.9
+to 1.0 V at slow_cold. Their wells, and those of the share and restore
+PMOS, are tied to the shield, which follows P and O while they conduct.
+This also raised the swing by about 12 %.
+
+12. Measures evaluated twice
+----------------------------
+
+With a .control block that runs the analysis, ngspice evaluates .meas
+lines again at the end of the run, and a ``param`` measure then reads
+"failed". The column and margin decks have no .control block, and the swing
+deck computes its derived figure with control-mode measures.
+
+13. Comparator bias ratio
+-------------------------
+
+The column bias first made vbp with a 4/2 PMOS diode while the comparator
+mirrors it with a 4/1 device. The preamplifier then drew 14.9 uA, its
+outputs fell to 0.25 V and the bit never toggled. The diode is now 4/1.
