@@ -1,4 +1,4 @@
-MADCAP trim margin, trim then one ridge and one valley read
+MADCAP trim margin on the short column, trim then a ridge and a valley read
 * ------------------------------------------------------------
 * margin.sp   Trimmed threshold against ridge and valley levels
 * ------------------------------------------------------------
@@ -21,46 +21,19 @@ rclk  clk_src clk 1k
 vrst  rst_src 0 pwl(0 0 {release} 0 {release+edge} {vdd})
 rrst  rst_src rst_n 1k
 
-* pixel 0 holds a ridge, pixel 1 a valley, the rest stay parked
+* pixel 0 holds a ridge, pixel 1 a valley
 vsel0 sel0_src 0 pulse(0 {vdd} {first+30n} {edge} {edge} {row-edge} {100*row})
 vsel1 sel1_src 0 pulse(0 {vdd} {first+row+30n} {edge} {edge} {row-edge} {100*row})
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
-rsel2  sel2 0 1k
-rsel3  sel3 0 1k
-rsel4  sel4 0 1k
-rsel5  sel5 0 1k
-rsel6  sel6 0 1k
-rsel7  sel7 0 1k
-rsel8  sel8 0 1k
-rsel9  sel9 0 1k
-rsel10 sel10 0 1k
-rsel11 sel11 0 1k
-rsel12 sel12 0 1k
-rsel13 sel13 0 1k
-rsel14 sel14 0 1k
-rsel15 sel15 0 1k
 cf0  plate0 0 43f
 cf1  plate1 0 0.1f
-cf2  plate2 0 0.1f
-cf3  plate3 0 0.1f
-cf4  plate4 0 0.1f
-cf5  plate5 0 0.1f
-cf6  plate6 0 0.1f
-cf7  plate7 0 0.1f
-cf8  plate8 0 0.1f
-cf9  plate9 0 0.1f
-cf10 plate10 0 0.1f
-cf11 plate11 0 0.1f
-cf12 plate12 0 0.1f
-cf13 plate13 0 0.1f
-cf14 plate14 0 0.1f
-cf15 plate15 0 0.1f
 
-xdut vdd 0 iref
-+ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ clk rst_n bit trim_done row_start madcap
+* short column and the controller
+xcol vdd 0 iref plate0 plate1 sel0 sel1
++ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit column_short
+xctrl vdd 0 clk rst_n bit pre share amp strobe sel_rep row_en
++ code0 code1 code2 code3 code4 code5 trim_done row_start controller
 cbit bit 0 5f
 
 * ------------------------------------------------------------
@@ -69,17 +42,17 @@ cbit bit 0 5f
 * The threshold is where this sample's own comparator toggles at the held
 * code. The trim brackets it between the replica level less one LSB and
 * the replica level, so each side is taken at its worst end.
-.meas tran replica_v find v(xdut.xcolumn.col) when v(xdut.xcolumn.strobe_line)={vdd/2} rise=6
-.meas tran ridge_v   find v(xdut.xcolumn.col) when v(xdut.xcolumn.strobe_line)={vdd/2} rise=7
-.meas tran valley_v  find v(xdut.xcolumn.col) when v(xdut.xcolumn.strobe_line)={vdd/2} rise=8
+.meas tran replica_v find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=6
+.meas tran ridge_v   find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=7
+.meas tran valley_v  find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=8
 .meas tran bit_ridge  find v(bit) at={first+row+settle}
 .meas tran bit_valley find v(bit) at={first+2*row+settle}
-.meas tran code0_v find v(xdut.code0) at={first+2*row}
-.meas tran code1_v find v(xdut.code1) at={first+2*row}
-.meas tran code2_v find v(xdut.code2) at={first+2*row}
-.meas tran code3_v find v(xdut.code3) at={first+2*row}
-.meas tran code4_v find v(xdut.code4) at={first+2*row}
-.meas tran code5_v find v(xdut.code5) at={first+2*row}
+.meas tran code0_v find v(code0) at={first+2*row}
+.meas tran code1_v find v(code1) at={first+2*row}
+.meas tran code2_v find v(code2) at={first+2*row}
+.meas tran code3_v find v(code3) at={first+2*row}
+.meas tran code4_v find v(code4) at={first+2*row}
+.meas tran code5_v find v(code5) at={first+2*row}
 
 .meas tran read_errors param='(bit_ridge > vdd/2 ? 0 : 1) + (bit_valley > vdd/2 ? 1 : 0)'
 .meas tran trimmed_code param='(code0_v > vdd/2 ? 1 : 0) + (code1_v > vdd/2 ? 2 : 0) + (code2_v > vdd/2 ? 4 : 0) + (code3_v > vdd/2 ? 8 : 0) + (code4_v > vdd/2 ? 16 : 0) + (code5_v > vdd/2 ? 32 : 0)'
@@ -89,8 +62,8 @@ cbit bit 0 5f
 * a wrong bit can never pass as margin
 .meas tran trim_margin_mv param='read_errors > 0 ? min(min(valley_side_mv, ridge_side_mv), 0) : min(valley_side_mv, ridge_side_mv)'
 
-.save v(bit) v(xdut.xcolumn.col) v(xdut.xcolumn.strobe_line)
-.save v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
+.save v(bit) v(xcol.col) v(xcol.xcore.strobe_line)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .tran 2n {first+2*row+4*tclk} 0 10n
 
 .end

@@ -4,6 +4,9 @@ pixel_read.sp: ridge, valley and replica read on one column line
 * ------------------------------------------------------------
 .include cells/replica.spice
 
+* plate load beyond the estimate, for the plate-capacitance check
+.param plate_extra = 1a
+
 * ------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------
@@ -30,12 +33,16 @@ cjcol  col   0      35f
 * Pixels, one row each
 * ------------------------------------------------------------
 xridge vdd 0 plate_ridge col sel_ridge sel_b_ridge pre_ridge pre_b_ridge
-+      share_ridge share_b_ridge amp_ridge amp_b_ridge vbn vcn vpre vx vr pixel
++      share_ridge share_b_ridge amp_ridge amp_b_ridge vbn vcn vpre vx vr
++      o_ridge o_ridge n_ridge x_ridge shield_ridge pixel
 cfr    plate_ridge  0 43f
+cgr    plate_ridge  0 {plate_extra}
 
 xvalley vdd 0 plate_valley col sel_valley sel_b_valley pre_valley pre_b_valley
-+      share_valley share_b_valley amp_valley amp_b_valley vbn vcn vpre vx vr pixel
++      share_valley share_b_valley amp_valley amp_b_valley vbn vcn vpre vx vr
++      o_valley o_valley n_valley x_valley shield_valley pixel
 cfv    plate_valley 0 0.1f
+cgv    plate_valley 0 {plate_extra}
 
 xrep   vdd 0 col sel_rep sel_b_rep pre_rep pre_b_rep
 +      share_rep share_b_rep amp_rep amp_b_rep vbn vcn vpre vx vr replica
@@ -125,7 +132,7 @@ rirefw irefws irefw 1k
 xbiasw vdd 0 irefw vbnw vcnw vbpw vprew vxw vrw column_bias
 vonw   onw   0      {vdd}
 xwin   vddw 0 platew colw onw 0 0 onw 0 onw 0 onw
-+      vbnw vcnw vprew vxw vrw pixel
++      vbnw vcnw vprew vxw vrw ow ow nw xw shieldw pixel
 vpw    psw   0      dc 1.2
 rpw    psw   platew 1k
 
@@ -144,14 +151,17 @@ let itail_edge = 0.95*itail_vpre
 meas dc window_floor_v find v(platew) when itail=itail_edge rise=1
 set floor_val = "$&window_floor_v"
 
-save v(vdd) v(col) v(plate_valley) v(xridge.o) v(xvalley.o) v(xrep.xpix.o)
-+ v(xridge.xcore.tail) v(xvalley.xcore.tail) v(xrep.xpix.xcore.tail)
-+ @m.xridge.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xridge.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xvalley.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xvalley.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xrep.xpix.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xrep.xpix.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat]
+save v(vdd) v(col) v(plate_valley) v(o_ridge) v(o_valley) v(xrep.o)
++ v(plate_ridge) v(x_ridge) v(n_ridge) v(shield_ridge) v(xridge.ow)
++ v(x_valley) v(n_valley) v(shield_valley) v(xvalley.ow)
++ v(xrep.plate) v(xrep.x) v(xrep.n) v(xrep.shield) v(xrep.xpix.ow) v(vr)
++ v(xridge.tail) v(xvalley.tail) v(xrep.xpix.tail)
++ @m.xridge.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xridge.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xvalley.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvalley.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrep.xpix.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrep.xpix.xm4.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 6600n 0 10n
 
 * levels at the strobe
@@ -159,17 +169,19 @@ meas tran ridge_v   find v(col) at=2375n
 meas tran valley_v  find v(col) at=4375n
 meas tran replica_v find v(col) at=6375n
 meas tran valley_share_v find v(plate_valley) at=3620n
+meas tran ridge_share_v find v(plate_ridge) at=1620n
 let swing_mv = 1000*(valley_v - ridge_v)
+let closed_loop_gain = (valley_v - ridge_v)/(ridge_share_v - valley_share_v)
 let replica_offset_mv = 1000*(replica_v - (ridge_v + valley_v)/2)
 let valley_floor_gap_mv = 1000*(valley_share_v - $floor_val)
 
 * headroom of M2 and M4 at the strobe
-let ridge_m2  = v(xridge.o) - v(xridge.xcore.tail) - abs(@m.xridge.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let ridge_m4  = v(vdd) - v(xridge.o) - abs(@m.xridge.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let valley_m2 = v(xvalley.o) - v(xvalley.xcore.tail) - abs(@m.xvalley.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let valley_m4 = v(vdd) - v(xvalley.o) - abs(@m.xvalley.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let rep_m2    = v(xrep.xpix.o) - v(xrep.xpix.xcore.tail) - abs(@m.xrep.xpix.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let rep_m4    = v(vdd) - v(xrep.xpix.o) - abs(@m.xrep.xpix.xcore.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let ridge_m2  = v(o_ridge) - v(xridge.tail) - abs(@m.xridge.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let ridge_m4  = v(vdd) - v(o_ridge) - abs(@m.xridge.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let valley_m2 = v(o_valley) - v(xvalley.tail) - abs(@m.xvalley.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let valley_m4 = v(vdd) - v(o_valley) - abs(@m.xvalley.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let rep_m2    = v(xrep.o) - v(xrep.xpix.tail) - abs(@m.xrep.xpix.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let rep_m4    = v(vdd) - v(xrep.o) - abs(@m.xrep.xpix.xm4.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran ridge_m2_headroom_v   find ridge_m2  at=2375n
 meas tran ridge_m4_headroom_v   find ridge_m4  at=2375n
 meas tran valley_m2_headroom_v  find valley_m2 at=4375n
@@ -177,13 +189,33 @@ meas tran valley_m4_headroom_v  find valley_m4 at=4375n
 meas tran replica_m2_headroom_v find rep_m2    at=6375n
 meas tran replica_m4_headroom_v find rep_m4    at=6375n
 
+* largest forward bias of a junction over the three rows: p+ in the
+* shield and output-switch wells, n+ on the signal nodes
+let junction_fwd = -1
+foreach j v(plate_ridge)-v(shield_ridge) v(x_ridge)-v(shield_ridge) v(vr)-v(shield_ridge)
++ v(o_ridge)-v(xridge.ow) v(n_ridge)-v(xridge.ow) v(shield_ridge)-v(xridge.ow)
++ -v(o_ridge) -v(n_ridge) -v(x_ridge) -v(plate_ridge) -v(shield_ridge)
++ v(plate_valley)-v(shield_valley) v(x_valley)-v(shield_valley) v(vr)-v(shield_valley)
++ v(o_valley)-v(xvalley.ow) v(n_valley)-v(xvalley.ow) v(shield_valley)-v(xvalley.ow)
++ -v(o_valley) -v(n_valley) -v(x_valley) -v(plate_valley) -v(shield_valley)
++ v(xrep.plate)-v(xrep.shield) v(xrep.x)-v(xrep.shield) v(vr)-v(xrep.shield)
++ v(xrep.o)-v(xrep.xpix.ow) v(xrep.n)-v(xrep.xpix.ow) v(xrep.shield)-v(xrep.xpix.ow)
++ -v(xrep.o) -v(xrep.n) -v(xrep.x) -v(xrep.plate) -v(xrep.shield) -v(col)
+  let bias = vecmax($j)
+  if bias > junction_fwd
+    let junction_fwd = bias
+  end
+end
+
 echo "ridge_v = $&ridge_v"
 echo "valley_v = $&valley_v"
 echo "replica_v = $&replica_v"
 echo "swing_mv = $&swing_mv"
+echo "closed_loop_gain = $&closed_loop_gain"
 echo "replica_offset_mv = $&replica_offset_mv"
 echo "valley_share_v = $&valley_share_v"
 echo "window_floor_v = $floor_val"
 echo "valley_floor_gap_mv = $&valley_floor_gap_mv"
+echo "junction_forward_v = $&junction_fwd"
 .endc
 .end

@@ -92,31 +92,31 @@ xdut vdd 0 iref
 * ------------------------------------------------------------
 * Levels at each decision
 * ------------------------------------------------------------
-.meas tran ridge0_v   find v(xdut.col) when v(xdut.strobe_line)={vdd/2} rise=1
-.meas tran valley1_v  find v(xdut.col) when v(xdut.strobe_line)={vdd/2} rise=2
-.meas tran ridge2_v   find v(xdut.col) when v(xdut.strobe_line)={vdd/2} rise=3
-.meas tran valley3_v  find v(xdut.col) when v(xdut.strobe_line)={vdd/2} rise=4
-.meas tran replica_v  find v(xdut.col) when v(xdut.strobe_line)={vdd/2} rise=5
+.meas tran ridge0_v   find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=1
+.meas tran valley1_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=2
+.meas tran ridge2_v   find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=3
+.meas tran valley3_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=4
+.meas tran replica_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=5
 .meas tran valley_share_p find v(plate1) at={first+row+share_off-5n}
 .meas tran vpre_v     find v(xdut.vpre) at={first+row+share_off-5n}
-.meas tran vth_v      find v(xdut.vth) at={first+row+share_off-5n}
+.meas tran vth_v      find v(xdut.xcore.vth) at={first+row+share_off-5n}
 .meas tran bit_ridge  find v(bit) at={first+row+tclk/2}
-.meas tran bit_valley find v(xdut.bit_int) at={first+2*row-2n}
+.meas tran bit_valley find v(xdut.xcore.bit_int) at={first+2*row-2n}
 
-.save v(vdd) v(xdut.col) v(xdut.strobe_line) v(plate1) v(xdut.vpre) v(xdut.vth) v(bit) v(xdut.bit_int)
+.save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(plate1) v(xdut.vpre) v(xdut.xcore.vth) v(bit) v(xdut.xcore.bit_int)
 .tran 2n {first+5*row} 0 10n
 
 .control
 set num_threads=1
 run
 let half = 0.5*vecmax(v(vdd))
-meas tran ridge_level   find v(xdut.col) when v(xdut.strobe_line)=$&half rise=1
-meas tran valley_level  find v(xdut.col) when v(xdut.strobe_line)=$&half rise=2
-meas tran replica_level find v(xdut.col) when v(xdut.strobe_line)=$&half rise=5
+meas tran ridge_level   find v(xdut.col) when v(xdut.xcore.strobe_line)=$&half rise=1
+meas tran valley_level  find v(xdut.col) when v(xdut.xcore.strobe_line)=$&half rise=2
+meas tran replica_level find v(xdut.col) when v(xdut.xcore.strobe_line)=$&half rise=5
 let replica_mid_mv = 1000*(replica_level - (ridge_level + valley_level)/2)
 echo "replica_mid_mv = $&replica_mid_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata swing.dat v(xdut.col) v(xdut.strobe_line)
+wrdata swing.dat v(xdut.col) v(xdut.xcore.strobe_line)
 .endc
 .end

@@ -22,8 +22,8 @@ vsel   sels   0 {vdd}
 vselb  selbs  0 0
 vpre   pres   0 pwl(0 {vdd} 375n {vdd} {375n+tr} 0)
 vpreb  prebs  0 pwl(0 0 375n 0 {375n+tr} {vdd})
-vsh    shs    0 pwl(0 0 437.5n 0 {437.5n+tr} {vdd} 1125n {vdd} {1125n+tr} 0)
-vshb   shbs   0 pwl(0 {vdd} 437.5n {vdd} {437.5n+tr} 0 1125n 0 {1125n+tr} {vdd})
+vsh    shs    0 pwl(0 0 437.5n 0 {437.5n+tr} {vdd} 10.5u {vdd} {10.5u+tr} 0)
+vshb   shbs   0 pwl(0 {vdd} 437.5n {vdd} {437.5n+tr} 0 10.5u 0 {10.5u+tr} {vdd})
 vamp   amps   0 0
 vampb  ampbs  0 {vdd}
 rsel   sels   sel   1k
@@ -51,7 +51,7 @@ vsupd  vddd  0      {vdd}
 rhi    vdd   on     1k
 rlo    0     off    1k
 xdut   vddd 0 plate col on off off on off on off on
-+      vbn vcn vpre vx vr pixel
++      vbn vcn vpre vx vr o o n x shield pixel
 vp     ps    0      dc 1.2
 rp     ps    plate  1k
 ccol   col   0      50f
@@ -59,19 +59,24 @@ ccol   col   0      50f
 * ------------------------------------------------------------
 * Valley share level, plate released
 * ------------------------------------------------------------
+* Share runs on for 10 us, so the level at the end of a normal share
+* (1120 ns) is compared with the settled one.
 xval   vdd 0 plate2 col2 sel sel_b pre pre_b share share_b amp amp_b
-+      vbn vcn vpre vx vr pixel
++      vbn vcn vpre vx vr o2 o2 n2 x2 shield2 pixel
 cfing  plate2 0     0.1f
 ccol2  col2  0      50f
 
 .control
 set num_threads=1
-save v(plate) v(xdut.o) v(vpre) v(plate2) i(vsupd)
+save v(plate) v(o) v(vpre) v(plate2) i(vsupd)
 
 * valley share level and vpre
-tran 1n 1200n
+tran 1n 10.45u 0 10n
 meas tran vpre_v find v(vpre) at=1100n
 meas tran valley_share_v find v(plate2) at=1120n
+meas tran valley_settled_v find v(plate2) at=10.45u
+let share_residual_mv = 1000*abs(valley_share_v - valley_settled_v)
+echo "share_residual_mv = $&share_residual_mv"
 set vpre_val = "$&vpre_v"
 set valley_val = "$&valley_share_v"
 
@@ -80,8 +85,8 @@ set valley_val = "$&valley_share_v"
 * so the lower edge is where the tail current is 5 % below its value at
 * vpre.
 dc vp 0.3 2.0 0.002
-let err = v(xdut.o) - v(plate)
-let miss = 1 - deriv(v(xdut.o))
+let err = v(o) - v(plate)
+let miss = 1 - deriv(v(o))
 let itail = -i(vsupd)
 meas dc itail_vpre find itail at=$vpre_val
 let itail_edge = 0.95*itail_vpre

@@ -28,8 +28,8 @@ xmpm   b      vbn   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=2   as=0.29 ad=0.29
 * Reference string, taps at 0.68, 0.61 and 0.42 VDD
 * ------------------------------------------------------------
 xrtop  vdd    vpre  vss  sky130_fd_pr__res_high_po w=0.35 l=106
-xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=24
-xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=61.5
+xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=22.7
+xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=62.8
 xrbot  vx     vss   vss  sky130_fd_pr__res_high_po w=0.35 l=138.5
 
 * tap decoupling, 1 pF each

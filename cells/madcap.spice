@@ -7,26 +7,38 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + clk rst_n bit trim_done row_start
 
-* ------------------------------------------------------------
-* Column
-* ------------------------------------------------------------
 xcolumn vdd vss iref
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 + column
 
+xctrl vdd vss clk rst_n bit pre share amp strobe sel_rep row_en
++ code0 code1 code2 code3 code4 code5 trim_done row_start controller
+
+.ends madcap
+
+* ------------------------------------------------------------
+* Controller with its input buffers and line drivers
+* ------------------------------------------------------------
+.subckt controller vdd vss clk rst_n bit pre share amp strobe sel_rep row_en
++ code0 code1 code2 code3 code4 code5 trim_done row_start
+
 * ------------------------------------------------------------
 * Input buffers
 * ------------------------------------------------------------
-xin_clk        clk         vss vss vdd vdd clk_in    sky130_fd_sc_hd__buf_2
 xin_rst_n      rst_n       vss vss vdd vdd rst_n_in  sky130_fd_sc_hd__buf_2
 xin_bit        bit         vss vss vdd vdd bit_in    sky130_fd_sc_hd__buf_2
 
-ainputs [clk_in rst_n_in bit_in] [clk_d rst_n_d bit_d] madcap_adc
+* The clock pin goes straight to the logic's bridge. A pin buffer with no
+* load switched in picoseconds and cut the time step at every clock edge;
+* the clock tree belongs to the logic, whose flop delay d_cosim stands for.
+cclk_pin       clk         vss 5f
+
+ainputs [clk rst_n_in bit_in] [clk_d rst_n_d bit_d] madcap_adc
 
 * ------------------------------------------------------------
-* Controller
+* Trim logic through d_cosim
 * ------------------------------------------------------------
 * The bracket order follows the output vector of column_ctrl_cosim.
 actrl [clk_d rst_n_d bit_d]
@@ -72,4 +84,4 @@ xdrv_row_start row_start_a vss vss vdd vdd row_start sky130_fd_sc_hd__buf_2
 + sim_args=["$ROOT/build/rtl/column_ctrl.vvp"]
 + delay=300p
 
-.ends madcap
+.ends controller

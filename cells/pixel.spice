@@ -3,20 +3,11 @@
 * ------------------------------------------------------------
 
 * ------------------------------------------------------------
-* Pixel
-* ------------------------------------------------------------
-.subckt pixel vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
-+ vbn vcn vpre vx vr
-xcore vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
-+     vbn vcn vpre vx vr o o n x shield pixel_core
-.ends pixel
-
-* ------------------------------------------------------------
-* Pixel core, OTA output (od) apart from its loads (o)
+* Pixel, OTA output (od) apart from its loads (o)
 * ------------------------------------------------------------
 * The split exists only so that the stability testbench can break the
-* loop at O; the pixel joins od and o.
-.subckt pixel_core vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
+* loop at O; every other user joins od and o.
+.subckt pixel vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
 + vbn vcn vpre vx vr od o n x shield
 
 * ------------------------------------------------------------
@@ -63,10 +54,9 @@ xc1f n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * precharge and park, P to vpre, PMOS alone near 0.68 VDD, 20 kOhm at slow_cold
 xspre  plate pre_b   vpre  vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* The PMOS halves of the share, restore, short and shield switches sit
-* in an n-well tied to the shield. The shield follows P and O whenever
-* these switches conduct, so V_BS stays near zero and the switches still
-* conduct near 0.9 V at slow_cold, where a well on vdd would not.
+* The PMOS halves of the share and restore switches sit in an n-well
+* tied to the shield, which follows P while they conduct, so V_BS stays
+* near zero and they still conduct near 0.9 V at slow_cold.
 
 * share, P to X
 xshn   plate share   x     vss    sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
@@ -79,13 +69,24 @@ xsrs   plate amp_b   vr    shield sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16 
 xsxp   x     pre     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsxa   x     amp     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* The PMOS halves of the short and shield switches have drains on O,
+* which rises up to 0.5 V above the floating shield in amplify. Their
+* well (ow) follows the shield only while they conduct and is pulled to
+* vdd while amp is high, so no p+ junction on O is forward-biased.
+
 * O-N short, closed while amp is low
 xsfn   o     amp_b   n     vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsfp   o     amp     n     shield sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsfp   o     amp     n     ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
 * shield drive, closed while amp is low
 xsdn   o     amp_b   shield vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsdp   o     amp     shield shield sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xsdp   o     amp     shield ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+
+* output-switch well to the shield while amp is low, to vdd while high
+xwsh   ow    amp     shield ow     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* long, so that the overlap at the amp edge, when amp_b has fallen and
+* amp has not yet risen, moves little charge from vdd into the shield
+xwdd   ow    amp_b   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * read, O to the column line
 xsrn   o     sel     col   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -111,4 +112,7 @@ cwp    plate  vss    1f
 cwd    d1     vss    1f
 cwt    tail   vss    1f
 
-.ends pixel_core
+* n-well of the output switches to substrate
+cwow   ow     vss    2f
+
+.ends pixel

@@ -104,3 +104,53 @@ deck computes its derived figure with control-mode measures.
 The column bias first made vbp with a 4/2 PMOS diode while the comparator
 mirrors it with a 4/1 device. The preamplifier then drew 14.9 uA, its
 outputs fell to 0.25 V and the bit never toggled. The diode is now 4/1.
+
+14. Forward-biased junctions on O in amplify
+--------------------------------------------
+
+The PMOS halves of the O-N short and the shield switch had their wells
+tied to the shield, which floats in amplify. A valley drives O to about
+1.55 V against a shield near 1.07 V at typical, so their p+ drains on O
+were forward-biased by almost 0.5 V. In silicon that junction is also the
+emitter of a vertical PNP into the substrate, which the models leave out.
+The two switches now sit in a well of their own (ow), held at the shield
+while amp is low and pulled to vdd while it is high. The largest forward
+bias of any junction in the pixel over a row fell to 0.21 V at typical and
+0.25 V at slow_cold, where the worst case is now the first tens of
+nanoseconds after a pixel is selected, while its buffer pulls the shield
+down from near vdd.
+
+15. Output centre moved by the switched well
+--------------------------------------------
+
+The ow well steps by about 0.8 V when amp rises, and the short's p+
+junction on N couples that step into the gain stage's summing node. Every
+output level fell by about 49 mV, and the ridge's M2 headroom at fast_hot
+fell to 0.095 V. The vr tap was moved from 0.606 to 0.610 VDD (1.3 um of
+res_high_po from the vpre-vr segment to the vr-vx one), which put the
+levels back where they were: ridge 0.778 V, valley 1.550 V at typical,
+ridge headroom 0.135 V at fast_hot.
+
+16. Margin run too long for CI
+------------------------------
+
+One margin sample on the whole column took about 330 s of CPU at typical,
+so 60 samples would have needed 330 CPU-minutes. The deck now holds a
+short column: the replica, one ridge and one valley pixel, and the other
+fourteen pixels as their read-switch junctions (one wide pair) and their
+gate loads on the shared lines. That took the sample to 131 s. An
+accounting run then showed 16,800 accepted and 5,000 rejected time points,
+75 of them in every clock period even while nothing else switched: the
+clock pin's buffer, unloaded, switched in picoseconds at both clock edges.
+The clock pin now drives the controller's bridge directly (the clock tree
+belongs to the logic, which d_cosim models), and a sample takes 62 to 68 s
+at the three corners. The same change took the whole-column run at typical
+to 420 s.
+
+17. Looser charge tolerance broke latch decisions
+-------------------------------------------------
+
+With chgtol raised from 1e-14 to 1e-13 the margin sample ran in half the
+time, but the comparator bench then read 25 mV of hysteresis and wrong
+delays, because the StrongARM's regeneration needs the fine steps that the
+charge tolerance sets on its small nodes. The default was kept.
