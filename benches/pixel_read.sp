@@ -35,12 +35,14 @@ cjcol  col   0      35f
 xridge vdd 0 plate_ridge col sel_ridge sel_b_ridge pre_ridge pre_b_ridge
 +      share_ridge share_b_ridge amp_ridge amp_b_ridge vbn vcn vpre vx vr
 +      o_ridge o_ridge n_ridge x_ridge shield_ridge pixel
+xlr    0 plate_ridge shield_ridge o_ridge n_ridge x_ridge pixel_loads
 cfr    plate_ridge  0 43f
 cgr    plate_ridge  0 {plate_extra}
 
 xvalley vdd 0 plate_valley col sel_valley sel_b_valley pre_valley pre_b_valley
 +      share_valley share_b_valley amp_valley amp_b_valley vbn vcn vpre vx vr
 +      o_valley o_valley n_valley x_valley shield_valley pixel
+xlv    0 plate_valley shield_valley o_valley n_valley x_valley pixel_loads
 cfv    plate_valley 0 0.1f
 cgv    plate_valley 0 {plate_extra}
 
@@ -124,6 +126,31 @@ ramp_b_rep      amp_b_reps amp_b_rep 1k
 camp_b_rep      amp_b_rep 0 3f
 
 * ------------------------------------------------------------
+* Copies of M2 and M4 for their V_dsat
+* ------------------------------------------------------------
+* Each copy sits at its device's terminal voltages, so its V_dsat is the
+* device's own, also where the pixel is an extracted netlist whose device
+* names follow the layout.
+ecr2d m2r_d 0 o_ridge 0 1
+ecr2g m2r_g 0 n_ridge 0 1
+ecr2s m2r_s 0 xridge.tail 0 1
+xm2_ridge  m2r_d m2r_g m2r_s 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+ecr4g m4r_g 0 xridge.d1 0 1
+xm4_ridge  m2r_d m4r_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
+ecv2d m2v_d 0 o_valley 0 1
+ecv2g m2v_g 0 n_valley 0 1
+ecv2s m2v_s 0 xvalley.tail 0 1
+xm2_valley m2v_d m2v_g m2v_s 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+ecv4g m4v_g 0 xvalley.d1 0 1
+xm4_valley m2v_d m4v_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
+ecp2d m2p_d 0 xrep.o 0 1
+ecp2g m2p_g 0 xrep.n 0 1
+ecp2s m2p_s 0 xrep.xpix.tail 0 1
+xm2_rep    m2p_d m2p_g m2p_s 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+ecp4g m4p_g 0 xrep.xpix.d1 0 1
+xm4_rep    m2p_d m4p_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
+
+* ------------------------------------------------------------
 * Window floor, separate pixel and bias swept in unity gain
 * ------------------------------------------------------------
 vsupw  vddw  0      {vdd}
@@ -156,12 +183,9 @@ save v(vdd) v(col) v(plate_valley) v(o_ridge) v(o_valley) v(xrep.o)
 + v(x_valley) v(n_valley) v(shield_valley) v(xvalley.ow)
 + v(xrep.plate) v(xrep.x) v(xrep.n) v(xrep.shield) v(xrep.xpix.ow) v(vr)
 + v(xridge.tail) v(xvalley.tail) v(xrep.xpix.tail)
-+ @m.xridge.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xridge.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xvalley.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xvalley.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xrep.xpix.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xrep.xpix.xm4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xm2_ridge.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_ridge.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xm2_valley.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_valley.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xm2_rep.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_rep.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 6600n 0 10n
 
 * levels at the strobe
@@ -176,12 +200,12 @@ let replica_offset_mv = 1000*(replica_v - (ridge_v + valley_v)/2)
 let valley_floor_gap_mv = 1000*(valley_share_v - $floor_val)
 
 * headroom of M2 and M4 at the strobe
-let ridge_m2  = v(o_ridge) - v(xridge.tail) - abs(@m.xridge.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let ridge_m4  = v(vdd) - v(o_ridge) - abs(@m.xridge.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let valley_m2 = v(o_valley) - v(xvalley.tail) - abs(@m.xvalley.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let valley_m4 = v(vdd) - v(o_valley) - abs(@m.xvalley.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let rep_m2    = v(xrep.o) - v(xrep.xpix.tail) - abs(@m.xrep.xpix.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let rep_m4    = v(vdd) - v(xrep.o) - abs(@m.xrep.xpix.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let ridge_m2  = v(o_ridge) - v(xridge.tail) - abs(@m.xm2_ridge.msky130_fd_pr__nfet_01v8[vdsat])
+let ridge_m4  = v(vdd) - v(o_ridge) - abs(@m.xm4_ridge.msky130_fd_pr__pfet_01v8[vdsat])
+let valley_m2 = v(o_valley) - v(xvalley.tail) - abs(@m.xm2_valley.msky130_fd_pr__nfet_01v8[vdsat])
+let valley_m4 = v(vdd) - v(o_valley) - abs(@m.xm4_valley.msky130_fd_pr__pfet_01v8[vdsat])
+let rep_m2    = v(xrep.o) - v(xrep.xpix.tail) - abs(@m.xm2_rep.msky130_fd_pr__nfet_01v8[vdsat])
+let rep_m4    = v(vdd) - v(xrep.o) - abs(@m.xm4_rep.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran ridge_m2_headroom_v   find ridge_m2  at=2375n
 meas tran ridge_m4_headroom_v   find ridge_m4  at=2375n
 meas tran valley_m2_headroom_v  find valley_m2 at=4375n

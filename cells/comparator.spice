@@ -69,18 +69,4 @@ xmq6   bit_b bit   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1  l=0.15 as=0.29 ad=0.29
 xmq7   bit_b bit   qb_s vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 as=0.29 ad=0.29 ps=2.58  pd=2.58
 xmq8   qb_s  out_b vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 as=0.29 ad=0.29 ps=2.58  pd=2.58
 
-* ------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------
-cw_inp   inp   vss 2f
-cw_inn   inn   vss 2f
-cw_pren  pre_n vss 1.5f
-cw_prep  pre_p vss 1.5f
-cw_tail  tail  vss 1f
-cw_outa  out_a vss 1f
-cw_outb  out_b vss 1f
-cw_clk   clk   vss 3f
-cw_bit   bit   vss 2f
-cw_bitb  bit_b vss 2f
-
 .ends comparator

@@ -13,13 +13,23 @@
 * ------------------------------------------------------------
 * OTA
 * ------------------------------------------------------------
-* input pair, L = 1 for an open-loop gain near 100 at a small plate load
-xm1  d1   plate tail vss sky130_fd_pr__nfet_01v8 w=2  l=1    as=0.58 ad=0.58 ps=4.58  pd=4.58
-xm2  od   n     tail vss sky130_fd_pr__nfet_01v8 w=2  l=1    as=0.58 ad=0.58 ps=4.58  pd=4.58
+* input pair, 2/1 each, L = 1 for an open-loop gain near 100 at a small
+* plate load; two fingers a device, drawn A B B A
+xm1a d1   plate tail vss sky130_fd_pr__nfet_01v8 w=1  l=1    as=0.29 ad=0.29 ps=2.58  pd=2.58
+xm1b d1   plate tail vss sky130_fd_pr__nfet_01v8 w=1  l=1    as=0.29 ad=0.29 ps=2.58  pd=2.58
+xm2a od   n     tail vss sky130_fd_pr__nfet_01v8 w=1  l=1    as=0.29 ad=0.29 ps=2.58  pd=2.58
+xm2b od   n     tail vss sky130_fd_pr__nfet_01v8 w=1  l=1    as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 * wide mirror for a low V_SG, which sets the window ceiling at slow_cold
-xm3  d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=1    as=5.8  ad=5.8  ps=40.58 pd=40.58
-xm4  od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=1    as=5.8  ad=5.8  ps=40.58 pd=40.58
+* 20/1 each as four 5/1 fingers, drawn A A B B B B A A
+xm3a d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm3b d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm3c d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm3d d1   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4a od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4b od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4c od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm4d od   d1    vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=1    as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * cascode, gate parked at vss when the pixel is not selected
 xm6  tail cg    mid  vss sky130_fd_pr__nfet_01v8 w=3  l=0.5  as=0.87 ad=0.87 ps=6.58  pd=6.58
@@ -90,29 +100,7 @@ xwdd   ow    amp_b   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12
 
 * read, O to the column line
 xsrn   o     sel     col   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsrp   o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=6    l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-
-* ------------------------------------------------------------
-* Estimated plate and wire loads
-* ------------------------------------------------------------
-* plate structure estimates, 40 um met5 plate over the met4 shield
-cps    plate  shield 135f
-csh    shield vss    60f
-cwall  plate  vss    5f
-
-* MIM bottom plate of C2 to substrate, about 0.5 fF a unit; the other
-* units have their bottom plates on vss
-cbo    o      vss    0.5f
-
-* wiring
-cwo    o      vss    2f
-cwn    n      vss    1f
-cwx    x      vss    1f
-cwp    plate  vss    1f
-cwd    d1     vss    1f
-cwt    tail   vss    1f
-
-* n-well of the output switches to substrate
-cwow   ow     vss    2f
+xsrpa  o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsrpb  o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 .ends pixel

@@ -154,3 +154,26 @@ With chgtol raised from 1e-14 to 1e-13 the margin sample ran in half the
 time, but the comparator bench then read 25 mV of hysteresis and wrong
 delays, because the StrongARM's regeneration needs the fine steps that the
 charge tolerance sets on its small nodes. The default was kept.
+
+18. Share settling at slow_cold
+-------------------------------
+
+The valley's P at the end of a normal share stood 1.055 mV from its level
+after a 10 us share at slow_cold (window bench), against the plan review's
+1 mV. Doubling the shield switch gave 1.092 mV and doubling the O-N short
+1.172 mV, both worse. Doubling the share switch, to 3/0.15 and 4/0.15,
+gave 0.88 mV, so the share switch was doubled. At 105 C the same figure
+reads about 4 mV, from junction leakage that moves P over the long share,
+not from settling.
+
+19. Read switch against leakage
+-------------------------------
+
+The read switch is 416 kOhm near 0.86 V at slow_cold, against a 100 kOhm
+budget (switches bench). Three times the width gave 117 kOhm. Four times
+(8/0.15 and 24/0.15) gave 79 kOhm, but at fast_hot the fifteen idle
+pixels' off switches then leaked enough to pull the column line: the swing
+bench read 408 mV and the replica 155 mV from midway, and the nominal
+margin sample made a read error. The 2/0.15 and 6/0.15 switch was kept.
+With it the column line still settles within the amplify phase, and the
+column reads with no error at all three corners. The row stays open.
