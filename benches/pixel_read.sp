@@ -35,14 +35,12 @@ cjcol  col   0      35f
 xridge vdd 0 plate_ridge col sel_ridge sel_b_ridge pre_ridge pre_b_ridge
 +      share_ridge share_b_ridge amp_ridge amp_b_ridge vbn vcn vpre vx vr
 +      o_ridge o_ridge n_ridge x_ridge shield_ridge pixel
-xlr    0 plate_ridge shield_ridge o_ridge n_ridge x_ridge pixel_loads
 cfr    plate_ridge  0 43f
 cgr    plate_ridge  0 {plate_extra}
 
 xvalley vdd 0 plate_valley col sel_valley sel_b_valley pre_valley pre_b_valley
 +      share_valley share_b_valley amp_valley amp_b_valley vbn vcn vpre vx vr
 +      o_valley o_valley n_valley x_valley shield_valley pixel
-xlv    0 plate_valley shield_valley o_valley n_valley x_valley pixel_loads
 cfv    plate_valley 0 0.1f
 cgv    plate_valley 0 {plate_extra}
 
@@ -231,13 +229,9 @@ foreach j v(plate_ridge)-v(shield_ridge) v(x_ridge)-v(shield_ridge) v(vr)-v(shie
   end
 end
 
-echo "ridge_v = $&ridge_v"
-echo "valley_v = $&valley_v"
-echo "replica_v = $&replica_v"
 echo "swing_mv = $&swing_mv"
 echo "closed_loop_gain = $&closed_loop_gain"
 echo "replica_offset_mv = $&replica_offset_mv"
-echo "valley_share_v = $&valley_share_v"
 echo "window_floor_v = $floor_val"
 echo "valley_floor_gap_mv = $&valley_floor_gap_mv"
 echo "junction_forward_v = $&junction_fwd"

@@ -25,7 +25,6 @@ rlo    0     off    1k
 * ------------------------------------------------------------
 xpre   vdd 0 plate_p col_p on off on off off on off on
 +      vbn vcn vpre vx vr od_p o_p n_p x_p sh_p pixel
-xlp    0 plate_p sh_p o_p n_p x_p pixel_loads
 cfp    plate_p 0    0.1f
 ccolp  col_p 0      85f
 vzp    o_p   od_p   dc 0 ac 0
@@ -38,7 +37,6 @@ izp    0     o_p    dc 0 ac 0
 * sets the operating point and is negligible at the loop crossover.
 xsh    vdd 0 plate_s col_s on off off on on off off on
 +      vbn vcn vpre vx vr od_s o_s n_s x_s sh_s pixel
-xls    0 plate_s sh_s o_s n_s x_s pixel_loads
 cfs    plate_s 0    0.1f
 ccols  col_s 0      85f
 vshl   shl   0      {0.567*vdd}
@@ -53,7 +51,6 @@ izs    0     o_s    dc 0 ac 0
 * level (ratio of C2 to C1) put O at 0.64 VDD without touching the AC loop.
 xga    vdd 0 plate_g col_g on off off on off on on off
 +      vbn vcn vpre vx vr od_g o_g n_g x_g sh_g pixel
-xlg    0 plate_g sh_g o_g n_g x_g pixel_loads
 cfg    plate_g 0    0.1f
 ccolg  col_g 0      85f
 vgl    gl    0      {0.36*vdd}

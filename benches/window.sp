@@ -52,7 +52,6 @@ rhi    vdd   on     1k
 rlo    0     off    1k
 xdut   vddd 0 plate col on off off on off on off on
 +      vbn vcn vpre vx vr o o n x shield pixel
-xl     0 plate shield o n x pixel_loads
 vp     ps    0      dc 1.2
 rp     ps    plate  1k
 ccol   col   0      50f
@@ -64,7 +63,6 @@ ccol   col   0      50f
 * (1120 ns) is compared with the settled one.
 xval   vdd 0 plate2 col2 sel sel_b pre pre_b share share_b amp amp_b
 +      vbn vcn vpre vx vr o2 o2 n2 x2 shield2 pixel
-xl2    0 plate2 shield2 o2 n2 x2 pixel_loads
 cfing  plate2 0     0.1f
 ccol2  col2  0      50f
 

@@ -90,52 +90,36 @@ xcore vdd vss iref pre share amp strobe sel_rep code0 code1 code2 code3 code4 co
 * pixels
 xg0  vdd vss sel0 row_en pre_b_line share_line amp_line s0 sb0 p0 pb0 h0 hb0 a0 ab0 pixel_gate
 xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
-xl0  vss plate0 sh0 o0 n0 x0 pixel_loads
 xg1  vdd vss sel1 row_en pre_b_line share_line amp_line s1 sb1 p1 pb1 h1 hb1 a1 ab1 pixel_gate
 xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
-xl1  vss plate1 sh1 o1 n1 x1 pixel_loads
 xg2  vdd vss sel2 row_en pre_b_line share_line amp_line s2 sb2 p2 pb2 h2 hb2 a2 ab2 pixel_gate
 xp2  vdd vss plate2 col s2 sb2 p2 pb2 h2 hb2 a2 ab2 vbn vcn vpre vx vr o2 o2 n2 x2 sh2 pixel
-xl2  vss plate2 sh2 o2 n2 x2 pixel_loads
 xg3  vdd vss sel3 row_en pre_b_line share_line amp_line s3 sb3 p3 pb3 h3 hb3 a3 ab3 pixel_gate
 xp3  vdd vss plate3 col s3 sb3 p3 pb3 h3 hb3 a3 ab3 vbn vcn vpre vx vr o3 o3 n3 x3 sh3 pixel
-xl3  vss plate3 sh3 o3 n3 x3 pixel_loads
 xg4  vdd vss sel4 row_en pre_b_line share_line amp_line s4 sb4 p4 pb4 h4 hb4 a4 ab4 pixel_gate
 xp4  vdd vss plate4 col s4 sb4 p4 pb4 h4 hb4 a4 ab4 vbn vcn vpre vx vr o4 o4 n4 x4 sh4 pixel
-xl4  vss plate4 sh4 o4 n4 x4 pixel_loads
 xg5  vdd vss sel5 row_en pre_b_line share_line amp_line s5 sb5 p5 pb5 h5 hb5 a5 ab5 pixel_gate
 xp5  vdd vss plate5 col s5 sb5 p5 pb5 h5 hb5 a5 ab5 vbn vcn vpre vx vr o5 o5 n5 x5 sh5 pixel
-xl5  vss plate5 sh5 o5 n5 x5 pixel_loads
 xg6  vdd vss sel6 row_en pre_b_line share_line amp_line s6 sb6 p6 pb6 h6 hb6 a6 ab6 pixel_gate
 xp6  vdd vss plate6 col s6 sb6 p6 pb6 h6 hb6 a6 ab6 vbn vcn vpre vx vr o6 o6 n6 x6 sh6 pixel
-xl6  vss plate6 sh6 o6 n6 x6 pixel_loads
 xg7  vdd vss sel7 row_en pre_b_line share_line amp_line s7 sb7 p7 pb7 h7 hb7 a7 ab7 pixel_gate
 xp7  vdd vss plate7 col s7 sb7 p7 pb7 h7 hb7 a7 ab7 vbn vcn vpre vx vr o7 o7 n7 x7 sh7 pixel
-xl7  vss plate7 sh7 o7 n7 x7 pixel_loads
 xg8  vdd vss sel8 row_en pre_b_line share_line amp_line s8 sb8 p8 pb8 h8 hb8 a8 ab8 pixel_gate
 xp8  vdd vss plate8 col s8 sb8 p8 pb8 h8 hb8 a8 ab8 vbn vcn vpre vx vr o8 o8 n8 x8 sh8 pixel
-xl8  vss plate8 sh8 o8 n8 x8 pixel_loads
 xg9  vdd vss sel9 row_en pre_b_line share_line amp_line s9 sb9 p9 pb9 h9 hb9 a9 ab9 pixel_gate
 xp9  vdd vss plate9 col s9 sb9 p9 pb9 h9 hb9 a9 ab9 vbn vcn vpre vx vr o9 o9 n9 x9 sh9 pixel
-xl9  vss plate9 sh9 o9 n9 x9 pixel_loads
 xg10 vdd vss sel10 row_en pre_b_line share_line amp_line s10 sb10 p10 pb10 h10 hb10 a10 ab10 pixel_gate
 xp10 vdd vss plate10 col s10 sb10 p10 pb10 h10 hb10 a10 ab10 vbn vcn vpre vx vr o10 o10 n10 x10 sh10 pixel
-xl10 vss plate10 sh10 o10 n10 x10 pixel_loads
 xg11 vdd vss sel11 row_en pre_b_line share_line amp_line s11 sb11 p11 pb11 h11 hb11 a11 ab11 pixel_gate
 xp11 vdd vss plate11 col s11 sb11 p11 pb11 h11 hb11 a11 ab11 vbn vcn vpre vx vr o11 o11 n11 x11 sh11 pixel
-xl11 vss plate11 sh11 o11 n11 x11 pixel_loads
 xg12 vdd vss sel12 row_en pre_b_line share_line amp_line s12 sb12 p12 pb12 h12 hb12 a12 ab12 pixel_gate
 xp12 vdd vss plate12 col s12 sb12 p12 pb12 h12 hb12 a12 ab12 vbn vcn vpre vx vr o12 o12 n12 x12 sh12 pixel
-xl12 vss plate12 sh12 o12 n12 x12 pixel_loads
 xg13 vdd vss sel13 row_en pre_b_line share_line amp_line s13 sb13 p13 pb13 h13 hb13 a13 ab13 pixel_gate
 xp13 vdd vss plate13 col s13 sb13 p13 pb13 h13 hb13 a13 ab13 vbn vcn vpre vx vr o13 o13 n13 x13 sh13 pixel
-xl13 vss plate13 sh13 o13 n13 x13 pixel_loads
 xg14 vdd vss sel14 row_en pre_b_line share_line amp_line s14 sb14 p14 pb14 h14 hb14 a14 ab14 pixel_gate
 xp14 vdd vss plate14 col s14 sb14 p14 pb14 h14 hb14 a14 ab14 vbn vcn vpre vx vr o14 o14 n14 x14 sh14 pixel
-xl14 vss plate14 sh14 o14 n14 x14 pixel_loads
 xg15 vdd vss sel15 row_en pre_b_line share_line amp_line s15 sb15 p15 pb15 h15 hb15 a15 ab15 pixel_gate
 xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 vbn vcn vpre vx vr o15 o15 n15 x15 sh15 pixel
-xl15 vss plate15 sh15 o15 n15 x15 pixel_loads
 .ends column
 
 * ------------------------------------------------------------
@@ -152,10 +136,8 @@ xcore vdd vss iref pre share amp strobe sel_rep code0 code1 code2 code3 code4 co
 * pixels
 xg0  vdd vss sel0 row_en pre_b_line share_line amp_line s0 sb0 p0 pb0 h0 hb0 a0 ab0 pixel_gate
 xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
-xl0  vss plate0 sh0 o0 n0 x0 pixel_loads
 xg1  vdd vss sel1 row_en pre_b_line share_line amp_line s1 sb1 p1 pb1 h1 hb1 a1 ab1 pixel_gate
 xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
-xl1  vss plate1 sh1 o1 n1 x1 pixel_loads
 
 * read switches of the idle pixels as one wide pair, their O side near
 * 0.68 VDD; junction areas and leakage scale with the width

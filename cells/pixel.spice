@@ -68,9 +68,9 @@ xspre  plate pre_b   vpre  vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=
 * tied to the shield, which follows P while they conduct, so V_BS stays
 * near zero and they still conduct near 0.9 V at slow_cold.
 
-* share, P to X
-xshn   plate share   x     vss    sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
-xshp   plate share_b x     shield sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* share, P to X, sized for 1 mV of settling in share at slow_cold
+xshn   plate share   x     vss    sky130_fd_pr__nfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xshp   plate share_b x     shield sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * restore, P to vr
 xsrs   plate amp_b   vr    shield sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58

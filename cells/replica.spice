@@ -7,7 +7,6 @@
 
 xpix  vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
 +     vbn vcn vpre vx vr o o n x shield pixel
-xl    vss plate shield o n x pixel_loads
 
 * finger stand-in, midway between ridge and valley at typical
 xcload plate vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3

@@ -177,3 +177,32 @@ bench read 408 mV and the replica 155 mV from midway, and the nominal
 margin sample made a read error. The 2/0.15 and 6/0.15 switch was kept.
 With it the column line still settles within the amplify phase, and the
 column reads with no error at all three corners. The row stays open.
+
+20. Extracted pixel: summing-node and sharing-node wiring
+---------------------------------------------------------
+
+The first drawn pixel kept its MIMs under the sense plate, with met4
+islands cut in the shield for the top plates of C1, C2 (N) and C_X (X).
+Its extraction put 24.9 fF of wiring on N (8.5 fF to the shield, 4.4 fF to
+the plate, 2.3 fF to O) and 17.8 fF on X, against 1 fF each in the
+schematic's estimates. In amplify the plate steps to vr and the floating
+shield follows it, so the N-to-plate and N-to-shield capacitances inject
+that step straight into N, and N-to-O adds to C2. Simulated in the pixel
+benches (pixel_read on the extracted pixel), every output level rose by
+about 400 mV, the closed-loop gain fell from 5.8 to 4.1 and the valley's
+M4 headroom went negative, and the larger X capacitance put the valley
+share level 19 mV below the OTA window floor at slow_cold. The plate
+itself came out close to its estimates: 119.8 fF to the shield (135 fF
+estimated), 36.3 fF from shield to vss (60 fF) and 10.9 fF from plate to
+vss (5 fF). The column therefore still simulates the schematic pixel with
+its estimated loads, which moved into their own subcircuit
+(pixel_loads), while the drawn pixel signs off alone.
+
+21. Drawn fingers change the OTA
+--------------------------------
+
+The layout splits the input pair into 1/1 fingers and the mirror into 5/1
+fingers. The schematic now shows the same fingers, because the narrower
+devices fall in other model bins: the buffer's loop gain at typical fell
+from 110 to 93 and the window floor at slow_cold rose by 15 mV (window
+bench), leaving 38 mV of the 30 mV spare.

@@ -3,12 +3,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and a second time later by reading alone. Each
-failing case they showed is listed in the following table with its
-severity, the fix, and the testbench or run that covers it. Results are from
-schematic runs of ``signoff sim signoff/madcap.toml BENCH`` at the corners
-named; "open" means the run is not made yet and the case stands in
-signoff/pending.
+requirements and the plan, and a second time later by reading alone. A
+review of the landed column's waveforms added one more case (R3). Each
+failing case is listed in the following table with its severity, the fix,
+and the testbench or run that covers it. Unless a figure says otherwise, it
+comes from the CI run of ``signoff run signoff/madcap.toml`` on the commit
+that added this table, simulating the schematic pixel with its estimated
+loads and the extracted comparator, at the corners named. "Listed" means
+that the row stands in signoff/pending with its figure.
+
+1. Cases
+========
 
 .. list-table::
    :header-rows: 1
@@ -31,78 +36,244 @@ signoff/pending.
      - blocking
      - vpre, vx and vr are taps of one ratiometric string (0.68, 0.42 and
        0.61 VDD).
-     - window rows window_floor, window_ceiling (52 and 82 mV spare at
-       slow_cold) and window_floor_fast_low_supply (164 mV at ff, 1.62 V,
+     - window rows window_floor and window_ceiling (38 and 108 mV spare at
+       slow_cold) and window_floor_fast_low_supply (173 mV at ff, 1.62 V,
        105 C). Swing bench levels at every corner.
    * - DR3
      - The OTA output floor is V_r - V_GS2 + V_dsat2, 0.11 V above the
        plan's figure.
      - costs margin
      - Every level kept at least 100 mV inside floor and ceiling.
-     - pixel_read rows ridge_m2_headroom (0.152 V at fast_hot) and
-       valley_m4_headroom (0.140 V at slow_cold).
+     - pixel_read rows ridge_m2_headroom (0.134 V at fast_hot) and
+       valley_m4_headroom (0.144 V at slow_cold). V_dsat is read from kit
+       copies of M2 and M4 held at their devices' terminal voltages, so the
+       rows also run on an extracted pixel.
    * - DR4
      - Transmission gates conduct poorly near mid-supply at slow_cold.
      - blocking
      - Each switch sized from its own node range. The PMOS halves inside
-       the plate loop sit in a well tied to the shield.
+       the plate loop sit in wells that follow the plate loop.
      - switches rows at slow_cold: all met except the read switch,
-       416 kOhm against 100 kOhm (listed). Valley, ridge, valley sequence
-       at slow_cold: open.
+       366 kOhm against 100 kOhm (listed). Four times its width met the
+       budget but leaked enough at fast_hot to cause a read error (design
+       notes, read switch against leakage). The column reads with no error
+       at all three corners.
    * - DR5
      - A six-level tree with minimum gates settles in up to 500 ns at
        slow_cold.
      - blocking
      - One replica read per decision, tree gates within 250 kOhm.
-     - dac_settle rows: 391 ns worst at slow_cold against 875 ns.
+     - dac_settle rows: 394 ns worst at slow_cold against 875 ns.
    * - DR6
      - At cap-high a valley sized for the full window ends on the floor.
      - costs margin
      - Window budgeted with 30 mV spare at each edge.
-     - valley_floor_in_read: 55.5 mV at slow_cold. Tracking within 1 mV:
-       missed, 2.4 to 3.0 mV (listed).
+     - valley_floor_in_read: 39.5 mV at slow_cold. Tracking within 1 mV:
+       missed, 2.7 to 3.1 mV (listed).
    * - DR7
      - The shield switch inside the positive C_ps loop settles slowly and
        can give a right-half-plane pole.
      - costs margin
      - Shield switch within 150 kOhm at slow_cold, sized with the short.
-     - stability share configuration: 90.7 to 102.6 degrees. Valley P
-       against a 10 us share: open.
+       The share switch, which sets most of the residual, is doubled in the
+       schematic; the drawn pixel still has the first size.
+     - share_settling at slow_cold, valley P at the end of share against a
+       10 us share: 1.057 mV against 1 mV with the drawn share switch
+       (listed), 0.88 mV with the doubled one (window bench). At 105 C the
+       figure is about 4 mV of leakage drift over the long share.
+       Stability in the share configuration: no right-half-plane pole,
+       phase margin above 90 degrees.
    * - DR8
      - The precharge switch adds a pole-zero pair to the buffer loop.
      - blocking
      - Precharge switch within 20 kOhm (18.8 kOhm at slow_cold).
-     - stability precharge configuration: 77.3 degrees worst.
+     - buffer_phase_margin: 77.9 degrees worst, slow_cold.
    * - DR9
      - The swing budget was 25 % high.
      - costs margin
      - 40 um plate, C1/C2 = 6 from one MIM unit, losses counted.
-     - swing row: 664 mV worst (slow_cold). Gain check and the 20 fF, cap-high
-       run: open.
+     - swing row: 643 mV worst (slow_cold). Closed-loop gain from the
+       share-level difference to the output difference (pixel_read): 5.5
+       to 5.8 against 1 + C1/C2 = 7, the loss from a loop gain near 100
+       against a feedback factor near 0.12 and M2's capacitance on N.
+       swing_plate_load, with the uncancelled plate capacitance raised from
+       about 11 to 20 fF at slow_cold (MIMs high): 460 mV against 350 mV.
    * - DR10
      - A reset during row 5 with sel5 high retrims with two pixels on the
        column.
      - costs margin
      - Selects gated by row_en, low through reset and trim.
-     - ctrl row reset_during_read met at every corner; Icarus testbench
-       case passes. Case on the transistor column: open.
+     - ctrl row reset_during_read met at every corner. reset_in_read_column
+       on the transistor short column, reset in the share phase of the
+       valley row with its select held high: at every corner the held
+       pixel never joined the replica, row_en stayed low through the
+       retrim, trim_done came back on time and both rows read right. The
+       plan asks for the same code as a clean run. At typical the two
+       trims gave 50 and 51 with the replica 0.7 mV apart, a code boundary
+       within a millivolt, so the row holds the code within one step; the
+       fault it guards against moves the threshold by about ten steps.
    * - DR11
      - The margin row on the column deck costs about 300 CPU-minutes.
      - misses the CI aim
-     - A short margin deck (trim and two reads).
-     - One margin sample: 396 s at typical against 90 s (listed). Whole CI
-       run: not timed yet.
+     - A short margin deck: the replica, one ridge and one valley pixel,
+       the other pixels as their read-switch junctions and line loads.
+     - One margin sample: 62 to 68 s of CPU alone, 77 to 95 s inside the
+       loaded CI run. The whole CI run: 20 minutes on 8 cores, 148
+       CPU-minutes (README, section 1).
    * - R2.1
      - Selects must change at a row boundary that no port shows.
      - costs reads
      - row_start output, high for the boundary clock of every row.
      - ctrl bench row period 2000 ns; column bench samples bit and changes
-       selects in that clock, 0 pixel errors at typical.
+       selects in that clock, 0 pixel errors at every corner.
    * - R2.2
      - A margin measured to the DAC output hides the comparator offset.
      - hides a failing sample
      - The threshold is taken where the sample's own comparator toggles at
        the held code, bracketed by the trim between the replica level less
-       one LSB and the replica level, each side at its worst end.
-     - margin bench: 353 mV at typical (nominal sample); mismatch samples
-       in CI.
+       one LSB and the replica level, each side at its worst end. A wrong
+       bit forces the margin to zero or below.
+     - trim_margin over 20 samples at each corner: 288 mV worst
+       (fast_hot); trim_code_room 8 codes worst (slow_cold).
+   * - R3
+     - In amplify the shield floats while a valley drives O about 0.5 V
+       above it, so the p+ drains on O of the short and shield PMOS, whose
+       wells were tied to the shield, were forward-biased; in silicon that
+       junction is also a vertical PNP emitter, which the models omit.
+     - reliability, costs margin at ss and 105 C
+     - The two switches sit in a well of their own, held at the shield
+       while amp is low and pulled to vdd while it is high. The well's step
+       moved every level by -49 mV, which the vr tap (0.606 to 0.610 VDD)
+       took back.
+     - junction_forward_bias, the largest forward bias of any p+ or n+
+       junction in the pixel over its row: 0.16 V worst (fast_hot) against
+       0.3 V; before the fix about 0.48 V at typical.
+
+2. Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the supply and temperature ranges that the three sign-off corners do not
+reach: ss at 1.62 V and 105 C, ff at 1.62 V and -40 C, ff at 1.62 V and
+105 C, sf and fs at 1.8 V and 27 C, ss at 1.62 V and -40 C with resistors
+and capacitors low, and ff at 1.98 V and 105 C with them high. The runs are
+``make crossings`` (``signoff sim signoff/crossings/crossings.toml``, the
+schematics, the nominal sample), made on the commit that added the switched
+output well, before the drawn fingers and the doubled share switch. Every
+figure is in the generated document "Block benches at corner crossings".
+The figures against the own rows and the specification's rows are
+summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 9 9 9 9 9 9 9
+
+   * - Row (limit)
+     - bench
+     - ss 1.62 V 105 C
+     - ff 1.62 V -40 C
+     - ff 1.62 V 105 C
+     - sf
+     - fs
+     - ss, RC low
+     - ff, RC high
+   * - valley_floor_in_read (30 mV)
+     - pixel_read
+     - 98
+     - 125
+     - 152
+     - 255
+     - 167
+     - 87
+     - 271
+   * - junction_forward_bias (0.3 V)
+     - pixel_read
+     - 0.11
+     - 0.25
+     - 0.10
+     - 0.20
+     - 0.21
+     - 0.26
+     - 0.14
+   * - ridge_m2_headroom (0.1 V)
+     - pixel_read
+     - 0.29
+     - 0.35
+     - 0.24
+     - 0.27
+     - 0.33
+     - 0.35
+     - 0.29
+   * - valley_m4_headroom (0.1 V)
+     - pixel_read
+     - 0.14
+     - 0.23
+     - 0.16
+     - 0.23
+     - 0.16
+     - 0.30
+     - **0.083**
+   * - window_ceiling (30 mV)
+     - window
+     - 274
+     - 77
+     - 271
+     - 178
+     - 335
+     - 82
+     - 441
+   * - buffer / gain phase margin (55 deg)
+     - stability
+     - 78.5 / 92.7
+     - 78.0 / 92.6
+     - 78.5 / 93.0
+     - 77.9 / 92.2
+     - 77.9 / 92.0
+     - 77.6 / 94.2
+     - 78.5 / 92.0
+   * - bias_start (10 us)
+     - bias_start
+     - 1.18
+     - 1.25
+     - 1.21
+     - 1.21
+     - 1.20
+     - 1.29
+     - 1.34
+   * - dac_settle 31 to 32 (875 ns)
+     - dac_settle
+     - 355
+     - 305
+     - 351
+     - 324
+     - 331
+     - 315
+     - 411
+   * - preamp_gain (8)
+     - comparator
+     - 10.5
+     - 13.7
+     - 11.1
+     - 12.4
+     - 12.3
+     - 11.2
+     - 12.9
+   * - trim_margin, nominal (100 mV)
+     - margin
+     - 307
+     - 297
+     - 305
+     - 343
+     - 363
+     - 249
+     - 367
+
+The DAC levels were within 0.08 mV everywhere and the switch rows within
+their budgets except the read switch, as at slow_cold. The buffer tracking
+(2.4 to 2.8 mV) and share settling rows missed as at the sign-off corners;
+at 105 C share settling reads 3.6 to 3.8 mV of leakage drift. One case is
+new: at ff, 1.98 V and 105 C with the MIMs high the valley share level
+falls, the gain stage lifts the valley to 1.83 V and M4 keeps only 0.083 V
+of headroom. The corners cannot reach it as a row, because res and cap are
+set by the corner, so it stands in signoff/pending (crossing_ff_passives_high)
+with its candidate fix, a gain of 6.

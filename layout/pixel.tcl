@@ -89,30 +89,42 @@ set kinds {
     p {model sky130_fd_pr__pfet_01v8 diffusion pdiff gap 0.32}
 }
 
-proc fet_cell {kind w l nf side} {
+# ends, for a single finger, puts the metal of each contact at one end
+# of its strip (n or s) over half its diffusion contacts, so drain and
+# source face each other mostly in local interconnect. gate_cover
+# narrows the gate contacts, in percent of the gate length.
+proc fet_cell {kind w l nf side {ends {}} {gate_cover 100}} {
     global kinds origin
-    set name [string map {. p} "pixel_${kind}fet_${w}_${l}_${nf}_$side"]
+    set name [string map {. p} "pixel_${kind}fet_${w}_${l}_${nf}_$side[join $ends {}]"]
+    if {$gate_cover != 100} {append name _g$gate_cover}
     if {![info exists origin($name)]} {
         set top [expr {$side eq "n"}]
-        device_cell $name [dict get $kinds $kind model] \
-            [list w $w l $l nf $nf guard 0 topc $top botc [expr {1 - $top}]] \
-            [dict get $kinds $kind diffusion]
+        set params [list w $w l $l nf $nf guard 0 topc $top botc [expr {1 - $top}] \
+            polycov $gate_cover viagate $gate_cover]
+        if {$ends ne {}} {
+            lassign [lmap end $ends {dict get {n -40 s +40} $end}] drain source
+            lappend params viadrn $drain viasrc $source diffcov 50
+        }
+        device_cell $name [dict get $kinds $kind model] $params [dict get $kinds $kind diffusion]
     }
     return $name
 }
 
+# MIM unit with its top-plate contact over 40 % of the plate, which
+# takes a third off the unit's own fringe from top plate to bottom plate
 set unit_cap pixel_mim_unit
-device_cell $unit_cap sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} mimcap
+device_cell $unit_cap sky130_fd_pr__cap_mim_m3_1 {w 2 l 2 ccov 40} mimcap
 
 # ------------------------------------------------------------
 # Placement with terminal bookkeeping
 # ------------------------------------------------------------
 load pixel -silent
 
-# device: kind, size, fingers, channel centre and gate side (n or s)
-proc fet {name kind w l nf x y side} {
+# device: kind, size, fingers, channel centre, gate side (n or s), and
+# optionally contact ends and gate contact cover as in fet_cell
+proc fet {name kind w l nf x y side {ends {}} {gate_cover 100}} {
     global kinds origin dev
-    set cell [fet_cell $kind $w $l $nf $side]
+    set cell [fet_cell $kind $w $l $nf $side $ends $gate_cover]
     load pixel
     lassign $origin($cell) cx cy
     box values 0 0 0 0
@@ -153,16 +165,22 @@ proc stub {channel net x from} {
     lappend reach($channel,$net) $x
 }
 
-# drain or source contact j of a device to its track
+# drain or source contact j of a device to its track, from inside the
+# diffusion so that it meets end metal too
 proc sd {name j channel net} {
     set d [dict get $::dev $name]
-    stub $channel $net [sd_x $name $j] [dict get $d end]
+    stub $channel $net [sd_x $name $j] [expr {[dict get $d end] + [dict get $d sign] * 0.3}]
 }
 
 # gate finger i of a device to its track
 proc gate {name i channel net} {
     set d [dict get $::dev $name]
     stub $channel $net [gate_x $name $i] [dict get $d pad]
+}
+
+# contact j of a device taken up to metal2 at y, off its end metal
+proc pick {name j y} {
+    via1 [sd_x $name $j] $y
 }
 
 # single-finger switch: drain, gate and source to their tracks
@@ -208,6 +226,8 @@ set plate_lo  5.4
 set plate_hi  45.4
 set shield_lo 3.6
 set shield_hi 47.2
+# the capacitor column and its vss guard sit left of the shield
+set shield_left 5.01
 
 # rows of devices, channel centres
 set row_a 9.5
@@ -216,21 +236,34 @@ set row_c 28.5
 set row_d 40.0
 
 # channel tracks; nets that share a y lie apart in x
-tracks ca0 {amp 4.0 vcn 4.6 cg 5.2 pre 5.2 vbn 5.8 share 5.8}
-tracks cab {mid 11.8 x 11.8 tail 12.4 vx 12.4 sel 13.0 sel_b 13.6 plate 14.2
-            n 14.8 amp_b 15.4}
-tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 n 21.4 od 22.0 plate 22.0
+tracks ca0 {ow 2.8 amp_b 3.4 amp 4.0 vcn 4.6 cg 5.2 vbn 5.8}
+tracks cab {mid 11.8 tail 12.4 sel 13.0 sel_b 13.6 plate 14.2 amp_b 15.4}
+tracks nb  {n 17.0}
+tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 od 22.0 plate 22.0
             vcn 22.6 cg 23.2 o 23.8 vpre 24.4 ow 24.4 vdd 25.0}
-tracks ccd {d1 32.2 pre_b 32.2 n 32.8 sel_b 33.4 amp_b 34.0 plate 34.0
-            x 34.6 shield 34.6 o 35.2 ow 35.8 vr 35.8}
-tracks cd  {share_b 43.2 amp 43.2 amp_b 43.8}
+tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel_b 33.4 amp_b 34.0 shield 34.6
+            o 35.2 ow 35.8 pre 35.8 share 35.8 share_b 35.8}
+tracks cd  {vr 42.5 amp 43.2 x 44.0}
 
-# capacitor column, unit centres
-set cap_x 6.6
-set cap_units {dummy c1 c1 c1 c2 c1 c1 c1 dummy cx}
-for {set k 0} {$k < 10} {incr k} {set cap_y($k) [expr {23.8 + ($k - 4) * 3.6}]}
-set n_exit $cap_y(1)
-set x_exit $cap_y(9)
+# capacitor column in the left edge strip, unit centres at a 3.6 um
+# pitch. N leaves on metal3 between units 1 and 2, which stand 1.7 um
+# further apart so that its pad keeps 1.2 um from the bottom plates.
+set cap_x 3.2
+set cap_units {dummy c1 c1 c1 c2 c1 c1 c1 dummy}
+set n_exit 17.0
+set exit_half 2.65
+for {set k 0} {$k < 9} {incr k} {
+    if {$k < 2} {
+        set cap_y($k) [expr {$n_exit - $exit_half - (1 - $k) * 3.6}]
+    } else {
+        set cap_y($k) [expr {$n_exit + $exit_half + ($k - 2) * 3.6}]
+    }
+}
+set guard_x 4.31
+
+# sharing capacitor in the top edge strip
+set cx_x 16.8
+set cx_y 46.8
 
 # ------------------------------------------------------------
 # Grounded wall and substrate ring at the cell edge
@@ -255,63 +288,72 @@ foreach layer {m1 m2 m3 m4 m5} {ring $layer 0}
 foreach layer {via1 via2 via3} {ring $layer 0.4}
 ring via4 0.21
 
+# The column's own bottom-plate contacts land in the left wall, whose
+# via3 row is left out there so that the two cut arrays cannot collide.
+clear via3 0.4 [expr {$cap_y(0) - 1.6}] 1.2 [expr {$cap_y(8) + 1.6}]
+
+# The wall's metal3 is C1's bottom plate but not C2's, so it stops
+# short of C2's MIM for the 1.34 um spacing to unrelated metal3.
+foreach layer {m3 via2} {
+    clear $layer 0 [expr {$cap_y(4) - 2.35}] $wall [expr {$cap_y(4) + 2.35}]
+}
+
 # ------------------------------------------------------------
-# Shield on metal4, with islands for the nets it must not touch
+# Shield on metal4
 # ------------------------------------------------------------
-rect m4 $shield_lo $shield_lo $shield_hi $shield_hi
+rect m4 $shield_left $shield_lo $shield_hi $shield_hi
 
-# C1 and C_X contacts and their joins to the wall
-foreach k {1 2 3 5 6 7 9} {
-    clear m4 $shield_lo [expr {$cap_y($k) - 1.54}] [expr {$cap_x - 2.16 + 0.4}] [expr {$cap_y($k) + 1.54}]
+# ------------------------------------------------------------
+# Capacitor column: C1 six units and C2 between two dummies
+# ------------------------------------------------------------
+# The column lies outside the sense plate, so no top plate faces it.
+# C1 keeps the schematic's plate order (top plate on N): its metal3
+# bottom plates run into the wall, and N on metal4 is closed in by the
+# wall, the dummies' plates and a vss guard, so it sees neither the
+# shield nor the plate. C2 faces the other way, its bottom-plate
+# contact on O just inside the plate edge.
+lassign $origin($unit_cap) cap_cx cap_cy
+for {set k 0} {$k < 9} {incr k} {
+    set kind [lindex $cap_units $k]
+    set orient [expr {$kind eq "c2" ? "0" : "h"}]
+    box values 0 0 0 0
+    getcell $unit_cap $orient child [um $cap_cx] [um $cap_cy] parent [um $cap_x] [um $cap_y($k)]
 }
 
-# top plates of C1, C2 and C_X with their exits
-foreach k {1 2 3 4 5 6 7 9} {
-    clear m4 [expr {$cap_x - 1.205}] [expr {$cap_y($k) - 1.205}] \
-        [expr {$cap_x + 1.205}] [expr {$cap_y($k) + 1.205}]
+# dummies: top plates to the wall and the guard
+foreach k {0 8} {
+    rect m4 1.4 [expr {$cap_y($k) - 0.805}] [expr {$guard_x + 0.3}] [expr {$cap_y($k) + 0.805}]
 }
-clear m4 [expr {$cap_x - 0.7}] $cap_y(1) [expr {$cap_x + 0.7}] $cap_y(7)
-foreach y [list $n_exit $x_exit] {
-    clear m4 [expr {$cap_x + 0.7}] [expr {$y - 0.7}] 10.9 [expr {$y + 0.7}]
-}
+rect m4 $guard_x [expr {$cap_y(0) - 0.805}] [expr {$guard_x + 0.3}] [expr {$cap_y(8) + 0.805}]
 
-# C2 bottom-plate contact, on o
+# top plates of C1 and C2 joined on metal4, taken down at the gap
+# between units 1 and 2 to the N track
+rect m4 [expr {$cap_x - 0.3}] $cap_y(1) [expr {$cap_x + 0.3}] $cap_y(7)
+via3 $cap_x $n_exit
+via2 $cap_x $n_exit
+lappend reach(nb,n) $cap_x
+
+# C2 bottom plate to the o track
+set o_exit [expr {$cap_y(4) - 0.8}]
+via2 5.6 $o_exit
+vline m2 5.6 $track(cbc,o) $o_exit 0.3
+lappend reach(cbc,o) 5.6
 clear m4 [expr {$cap_x + 1.76}] [expr {$cap_y(4) - 1.54}] [expr {$cap_x + 3.04}] [expr {$cap_y(4) + 1.54}]
 
 # ------------------------------------------------------------
-# Capacitor column: C1 six units and C2 between two dummies, C_X above
+# Sharing capacitor above the plate edge
 # ------------------------------------------------------------
-# C1 and C_X turn their bottom-plate contacts to the wall and join it
-# outside the plate's edge, because a vss island under the plate costs
-# more plate capacitance. C2 and the dummies face the other way, so the
-# dummies' plates both join the shield and C2's contact is an island.
-lassign $origin($unit_cap) cap_cx cap_cy
-for {set k 0} {$k < 10} {incr k} {
-    set kind [lindex $cap_units $k]
-    set y $cap_y($k)
-    box values 0 0 0 0
-    set orient [expr {$kind in {c1 cx} ? "h" : "0"}]
-    getcell $unit_cap $orient child [um $cap_cx] [um $cap_cy] parent [um $cap_x] [um $y]
-    if {$orient eq "h"} {
-        rect m3 1.4 [expr {$y - 1.0}] [expr {$cap_x - 2.4}] [expr {$y + 1.0}]
-        rect m4 1.4 [expr {$y - 1.0}] [expr {$cap_x - 2.4}] [expr {$y + 1.0}]
-    }
-}
-
-# top plates of C1 and C2 joined on metal4, taken out at unit 1
-for {set k 1} {$k < 7} {incr k} {
-    rect m4 [expr {$cap_x - 0.3}] $cap_y($k) [expr {$cap_x + 0.3}] $cap_y([expr {$k + 1}])
-}
-rect m4 [expr {$cap_x + 0.7}] [expr {$n_exit - 0.3}] 10.45 [expr {$n_exit + 0.3}]
-via3 10.2 $n_exit
-
-rect m4 [expr {$cap_x + 0.7}] [expr {$x_exit - 0.3}] 10.45 [expr {$x_exit + 0.3}]
-via3 10.2 $x_exit
-via2 10.2 $x_exit
-
-# C2 bottom plate to the o track
-via2 [expr {$cap_x + 1.6}] $track(cbc,o)
-lappend reach(cbc,o) [expr {$cap_x + 1.6}]
+# Turned so that its bottom-plate contact lands in the top wall. X
+# leaves on metal4 to the east and drops on metal3 to the x track.
+box values 0 0 0 0
+getcell $unit_cap 270 child [um $cap_cx] [um $cap_cy] parent [um $cx_x] [um $cx_y]
+set x_drop [expr {$cx_x + 2.8}]
+clear m4 [expr {$cx_x - 1.8}] [expr {$cx_y - 1.8}] [expr {$x_drop + 1.2}] $shield_hi
+rect m4 [expr {$cx_x + 0.7}] [expr {$cx_y - 0.21}] [expr {$x_drop + 0.21}] [expr {$cx_y + 0.21}]
+via3 $x_drop $cx_y
+via2 $x_drop $cx_y
+vline m2 $x_drop $track(cd,x) $cx_y 0.3
+lappend reach(cd,x) $x_drop
 
 # ------------------------------------------------------------
 # OTA
@@ -339,12 +381,13 @@ sd   xcgd 0 ca0 cg
 vline m1 [sd_x xcgd 1] [dict get $dev xcgd end] 1.4 0.26
 gate xcgd 0 cab sel_b
 
-# Row B: input pair, dummy, A B B A, dummy
-fet xpair n 1 1 6 $ota $row_b s
+# Row B: input pair, dummy, A B B A, dummy. Narrow gate contacts keep
+# the plate's pads apart from N's.
+fet xpair n 1 1 6 $ota $row_b s {} 30
 foreach j {0 1 5 6} {sd xpair $j cbc d1}
 foreach j {2 4}     {sd xpair $j cbc tail}
 sd xpair 3 cbc od
-foreach {i net} {1 plate 2 n 3 n 4 plate} {gate xpair $i cab $net}
+foreach {i channel net} {1 cab plate 2 nb n 3 nb n 4 cab plate} {gate xpair $i $channel $net}
 
 # Dummy gates join their outer drain, so each dummy is shorted.
 proc dummy_gate {name i j} {
@@ -375,26 +418,96 @@ riser tail 13.3 {cab cbc}
 riser d1   18.0 {cbc ccd}
 
 # ------------------------------------------------------------
+# O-N short beside the capacitor column
+# ------------------------------------------------------------
+# Each half has its N metal at the north end, up to the N track, and
+# its O metal at the south end, taken off on metal2. The PMOS sits in
+# its own piece of the switched well.
+fet xsfn n 1   0.15 1 6.8 15.4  s {n s}
+fet xsfp p 1.5 0.15 1 9.1 15.65 s {s n}
+sd   xsfn 0 nb n
+sd   xsfp 1 nb n
+gate xsfn 0 ca0 amp_b
+gate xsfp 0 ca0 amp
+
+set o_pick 15.2
+pick xsfn 1 $o_pick
+pick xsfp 0 $o_pick
+rect m2 [expr {[sd_x xsfn 1] - 0.16}] [expr {$o_pick - 0.15}] \
+    [expr {[sd_x xsfp 0] + 0.16}] [expr {$o_pick + 0.15}]
+via2 8.0 $o_pick
+vline m3 8.0 [expr {$o_pick - 0.2}] [expr {$track(cbc,o) + 0.2}] 0.34
+via2 8.0 $track(cbc,o)
+lappend reach(cbc,o) 8.0
+
+tap n 7.8 14.3 8.4 16.5
+stub ca0 ow 8.1 14.3
+rect nwell 7.6 13.9 9.75 16.9
+
+# vss roof over the N track, in pieces between the risers that cross
+# it, kept 1.2 um from the MIM bottom plates and tied to the tap spine
+set n_track $track(nb,n)
+foreach {x1 x2} {5.65 7.53 8.47 12.83 13.77 19.3} {
+    rect m3 $x1 [expr {$n_track - 1.0}] $x2 [expr {$n_track + 1.0}]
+}
+set roof_tie [expr {$n_track + 0.8}]
+via1 11.2 $roof_tie
+rect m2 7.2 [expr {$roof_tie - 0.15}] 14.1 [expr {$roof_tie + 0.15}]
+foreach x {7.2 8.8 11.2 14.1} {via2 $x $roof_tie}
+
+# ------------------------------------------------------------
 # Plate switches beside the OTA, around the plate riser
 # ------------------------------------------------------------
-set plate_x 21.3
-
-fet xshn  n 1.5 0.15 1 22.6 $row_a s
-finger xshn  cab plate x    ca0 share
+set plate_x 23.6
 
 fet xspre p 3   0.15 1 26.0 $row_c n
 finger xspre cbc plate vpre ccd pre_b
 
+riser plate $plate_x {cab cbc}
+
+# ------------------------------------------------------------
+# Share, restore and X switches under the sharing capacitor
+# ------------------------------------------------------------
+# Row D, gates below on the ccd channel. X leaves every switch at the
+# north end for the x track; the plate and vx contacts leave at the
+# south end on metal2 lines of their own, so X runs beside the plate
+# only along the diffusions.
+fet xsxp n 1   0.15 1 12.0 $row_d s {s n}
+fet xsxa n 1   0.15 1 14.0 $row_d s {n s}
+fet xshn n 3   0.15 1 16.0 $row_d s {s n}
+fet xshp p 4   0.15 1 20.0 $row_d s {s n}
+fet xsrs p 4   0.15 1 22.6 $row_d s {s n}
+sd xsxp 1 cd x
+sd xsxa 0 cd x
+sd xshn 1 cd x
+sd xshp 1 cd x
+sd xsrs 1 cd vr
+gate xsxp 0 ccd pre
+gate xsxa 0 ccd amp
+gate xshn 0 ccd share
+gate xshp 0 ccd share_b
+gate xsrs 0 ccd amp_b
+
+set vx_pick [expr {$row_d - 0.25}]
+pick xsxp 0 $vx_pick
+pick xsxa 1 $vx_pick
+rect m2 [expr {[sd_x xsxp 0] - 0.16}] [expr {$vx_pick - 0.15}] \
+    [expr {[sd_x xsxa 1] + 0.16}] [expr {$vx_pick + 0.15}]
+
+set plate_pick [expr {$row_d - 1.1}]
+foreach name {xshn xshp xsrs} {pick $name 0 $plate_pick}
+set plate_drop_x 18.0
+rect m2 [expr {[sd_x xshn 0] - 0.16}] [expr {$plate_pick - 0.15}] \
+    [expr {[sd_x xsrs 0] + 0.16}] [expr {$plate_pick + 0.15}]
+
 # share and restore PMOS in the shield well
-fet xshp  p 2   0.15 1 20.0 $row_d n
-fet xsrs  p 4   0.15 1 22.6 $row_d n
-finger xshp  ccd plate x    cd share_b
-finger xsrs  ccd plate vr   cd amp_b
 tap n 24.0 38.5 24.6 41.5
 to_shield 24.3 41.0
-rect nwell 19.3 37.7 24.9 42.3
+rect nwell 19.3 37.2 24.9 42.5
 
-riser plate $plate_x {cab cbc ccd}
+# substrate tap for the row D NMOS, taken up to the wall
+tap p 10.1 38.5 10.7 41.5
+rect m1 10.1 41.5 10.7 49.2
 
 # ------------------------------------------------------------
 # Switches
@@ -402,17 +515,9 @@ riser plate $plate_x {cab cbc ccd}
 tap p 27.9 2.0 28.6 19.6
 rect m1 27.9 1.4 28.6 2.0
 
-# Row A: X switches, gates below
-fet xsxp n 1   0.15 1 32.0 $row_a s
-fet xsxa n 1   0.15 1 34.0 $row_a s
-finger xsxp cab x     vx ca0 pre
-finger xsxa cab x     vx ca0 amp
-
-# Row B: short, shield and read NMOS, gates below
-fet xsfn n 1 0.15 1 31.0 $row_b s
+# Row B: shield and read NMOS, gates below
 fet xsdn n 1 0.15 1 33.0 $row_b s
 fet xsrn n 2 0.15 1 35.0 $row_b s
-finger xsfn cbc o n      cab amp_b
 finger xsdn cbc o shield cab amp_b
 finger xsrn cbc o col    cab sel
 
@@ -434,36 +539,25 @@ stub cbc vdd 10.7 26.2
 rect nwell 10.2 25.7 46.2 31.4
 
 # Row D: PMOS in the switched well ow
-fet xsfp p 1.5  0.15 1 37.8 $row_d n
 fet xsdp p 1.5  0.15 1 39.8 $row_d n
 fet xwsh p 0.42 0.15 1 41.8 $row_d n
-finger xsfp ccd o     n      cd amp
 finger xsdp ccd o     shield cd amp
 finger xwsh ccd ow    shield cd amp
 
 tap n 43.0 38.5 43.6 41.5
 stub ccd ow 43.3 38.5
-rect nwell 37.1 37.7 43.9 42.3
+rect nwell 38.9 37.7 43.9 42.3
 
 # ------------------------------------------------------------
 # Risers between channels
 # ------------------------------------------------------------
-riser n      10.2 {cab}
-vline m3 10.2 [expr {$n_exit - 0.2}] $track(cab,n) 0.34
-riser n      30.4 {cab cbc ccd}
 riser o      26.1 {cbc ccd}
 riser cg     26.8 {ca0 cbc}
 riser vcn    27.5 {ca0 cbc}
-riser x      29.0 {cab ccd}
-riser ow     45.7 {cbc ccd}
+riser ow     45.7 {ca0 cbc ccd}
 riser sel_b  46.4 {cab ccd}
-riser amp_b  47.1 {cab ccd cd}
-riser amp    47.8 {ca0 cd}
-
-# C_X top plate to the x riser, above the OTA
-rect m2 10.0 [expr {$x_exit - 0.15}] 29.2 [expr {$x_exit + 0.15}]
-vline m3 29.0 $track(ccd,x) [expr {$x_exit + 0.2}] 0.34
-via2 29.0 $x_exit
+riser amp_b  47.1 {ca0 cab ccd}
+riser amp    47.8 {ca0 ccd cd}
 
 # ------------------------------------------------------------
 # Shield drops
@@ -474,17 +568,24 @@ foreach {channel x} {cbc 33.7 ccd 42.3} {
     via3 $x $y
     lappend reach($channel,shield) $x
 }
-draw_tracks
 
 # ------------------------------------------------------------
-# Sense plate on metal5, taken down to the plate riser
+# Sense plate on metal5, with drops to the riser and the cd channel
 # ------------------------------------------------------------
-set plate_y $row_c
-clear m4 [expr {$plate_x - 1.2}] [expr {$plate_y - 1.2}] [expr {$plate_x + 1.2}] [expr {$plate_y + 1.2}]
-centred m3   $plate_x $plate_y 1.0 1.0
-centred via3 $plate_x $plate_y 0.8 0.8
-centred m4   $plate_x $plate_y 1.6 1.6
-centred via4 $plate_x $plate_y 1.18 1.18
+proc plate_drop {x y} {
+    clear m4 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    centred m3   $x $y 1.0 1.0
+    centred via3 $x $y 0.8 0.8
+    centred m4   $x $y 1.6 1.6
+    centred via4 $x $y 1.18 1.18
+}
+
+plate_drop $plate_x 17.6
+
+plate_drop $plate_drop_x $plate_pick
+via2 $plate_drop_x $plate_pick
+
+draw_tracks
 rect m5 $plate_lo $plate_lo $plate_hi $plate_hi
 
 # ------------------------------------------------------------
@@ -496,12 +597,13 @@ proc track_pin {net channel} {
 }
 
 pin plate  m5 25.4 35.0
+pin vx     m2 [sd_x xsxp 0] $vx_pick
 pin shield m4 40.0 45.0
 pin vss    m1 25.4 0.2
 foreach {net channel} {
-    vdd cbc  col cbc  sel cab  sel_b cab  pre ca0  pre_b ccd  share ca0  share_b cd
-    amp ca0  amp_b cab  vbn ca0  vcn ca0  vpre cbc  vx cab  vr ccd
-    od cbc  o cbc  n cab  x cab
+    vdd cbc  col cbc  sel cab  sel_b cab  pre ccd  pre_b ccd  share ccd  share_b ccd
+    amp ca0  amp_b cab  vbn ca0  vcn ca0  vpre cbc  vr cd
+    od cbc  o cbc  n nb  x cd
     tail cab  d1 cbc  mid cab  ow cbc  cg ca0
 } {
     track_pin $net $channel

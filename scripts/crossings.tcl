@@ -489,7 +489,7 @@ proc write_table {corners runs limits aside} {
         signoff/madcap.limits.toml bounds is given in the following table with its\
         limit.$notes A figure printed more than once is given as its least and greatest\
         value, and both must hold. A run that failed is written as an error, and its\
-        message is given in section 4. Of the [expr {[llength $limit_rows] * [llength $names]}]\
+        message is given in the Runs section. Of the [expr {[llength $limit_rows] * [llength $names]}]\
         values, $misses were missed or could not be read."]
     append text [list_table [list 8 16 10 {*}$widths] \
         [list Block "Row (figure)" Limit {*}$names] $limit_rows]
