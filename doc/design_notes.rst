@@ -187,16 +187,23 @@ Its extraction put 24.9 fF of wiring on N (8.5 fF to the shield, 4.4 fF to
 the plate, 2.3 fF to O) and 17.8 fF on X, against 1 fF each in the
 schematic's estimates. In amplify the plate steps to vr and the floating
 shield follows it, so the N-to-plate and N-to-shield capacitances inject
-that step straight into N, and N-to-O adds to C2. Simulated in the pixel
-benches (pixel_read on the extracted pixel), every output level rose by
-about 400 mV, the closed-loop gain fell from 5.8 to 4.1 and the valley's
-M4 headroom went negative, and the larger X capacitance put the valley
-share level 19 mV below the OTA window floor at slow_cold. The plate
-itself came out close to its estimates: 119.8 fF to the shield (135 fF
-estimated), 36.3 fF from shield to vss (60 fF) and 10.9 fF from plate to
-vss (5 fF). The column therefore still simulates the schematic pixel with
-its estimated loads, which moved into their own subcircuit
-(pixel_loads), while the drawn pixel signs off alone.
+that step straight into N, and N-to-O adds to C2. In the pixel testbenches
+on that extraction every output level rose by about 400 mV, the
+closed-loop gain fell from 5.8 to 4.1, the valley's M4 headroom went
+negative, and the larger X capacitance put the valley share level 19 mV
+below the OTA window floor at slow_cold.
+
+The capacitor column now stands in the strip between the plate's edge and
+the via wall, with its dummies and a vss met4 guard closing N in, and C_X
+in the top strip. The units are drawn with a smaller top contact, which
+takes about a third off each unit's own top-to-bottom fringe. N now sees
+0.41 fF of the plate and 0.32 fF of the shield, N to O is 0.64 fF (0.38 fF
+of it C2's own fringe), X carries 4.4 fF of wiring, and the plate 10.3 fF
+to vss. The plate came out at about 120 fF to the shield and the shield at
+36 fF to vss, against the 135 and 60 fF estimates (``signoff extract
+signoff/pixel.toml pixel``). Flipping C1 and C_X so that their met4 plates
+are vss was tried first and fails LVS, because netgen compares the MIM
+terminals in order.
 
 21. Drawn fingers change the OTA
 --------------------------------
@@ -206,3 +213,15 @@ fingers. The schematic now shows the same fingers, because the narrower
 devices fall in other model bins: the buffer's loop gain at typical fell
 from 110 to 93 and the window floor at slow_cold rose by 15 mV (window
 bench), leaving 38 mV of the 30 mV spare.
+
+22. Output centre with the extracted pixel
+------------------------------------------
+
+With the drawn pixel in the column the ridge sat near 0.92 V at every
+corner and the replica at 0.735 VDD at slow_cold, so the trim held code 61
+there, two codes from the end of the DAC (margin bench, nominal sample).
+The vr tap was lowered from 0.610 to 0.603 VDD (2.3 um of res_high_po
+from the vr-vx segment to the vpre-vr one). The trimmed codes became 51,
+55 and 46 at typical, slow_cold and fast_hot, and the ridge's M2 headroom
+at fast_hot 0.154 V (pixel_read).
+

@@ -7,9 +7,9 @@ requirements and the plan, and a second time later by reading alone. A
 review of the landed column's waveforms added one more case (R3). Each
 failing case is listed in the following table with its severity, the fix,
 and the testbench or run that covers it. Unless a figure says otherwise, it
-comes from the CI run of ``signoff run signoff/madcap.toml`` on the commit
-that added this table, simulating the schematic pixel with its estimated
-loads and the extracted comparator, at the corners named. "Listed" means
+comes from the CI run of ``signoff run signoff/madcap.toml`` on commit
+825e01c in a clean clone, which simulates the extracted pixel and
+comparator in the column, at the corners named. "Listed" means
 that the row stands in signoff/pending with its figure.
 
 1. Cases
@@ -36,16 +36,16 @@ that the row stands in signoff/pending with its figure.
      - blocking
      - vpre, vx and vr are taps of one ratiometric string (0.68, 0.42 and
        0.61 VDD).
-     - window rows window_floor and window_ceiling (38 and 108 mV spare at
-       slow_cold) and window_floor_fast_low_supply (173 mV at ff, 1.62 V,
+     - window rows window_floor and window_ceiling (57 and 108 mV spare at
+       slow_cold) and window_floor_fast_low_supply (174 mV at ff, 1.62 V,
        105 C). Swing bench levels at every corner.
    * - DR3
      - The OTA output floor is V_r - V_GS2 + V_dsat2, 0.11 V above the
        plan's figure.
      - costs margin
      - Every level kept at least 100 mV inside floor and ceiling.
-     - pixel_read rows ridge_m2_headroom (0.134 V at fast_hot) and
-       valley_m4_headroom (0.144 V at slow_cold). V_dsat is read from kit
+     - pixel_read rows ridge_m2_headroom (0.154 V at fast_hot) and
+       valley_m4_headroom (0.303 V at slow_cold). V_dsat is read from kit
        copies of M2 and M4 held at their devices' terminal voltages, so the
        rows also run on an extracted pixel.
    * - DR4
@@ -68,36 +68,35 @@ that the row stands in signoff/pending with its figure.
      - At cap-high a valley sized for the full window ends on the floor.
      - costs margin
      - Window budgeted with 30 mV spare at each edge.
-     - valley_floor_in_read: 39.5 mV at slow_cold. Tracking within 1 mV:
-       missed, 2.7 to 3.1 mV (listed).
+     - valley_floor_in_read: 58 mV at slow_cold. Tracking within 1 mV:
+       missed, 2.6 to 2.8 mV (listed).
    * - DR7
      - The shield switch inside the positive C_ps loop settles slowly and
        can give a right-half-plane pole.
      - costs margin
      - Shield switch within 150 kOhm at slow_cold, sized with the short.
-       The share switch, which sets most of the residual, is doubled in the
-       schematic; the drawn pixel still has the first size.
+       The share switch, which sets most of the residual, is doubled.
      - share_settling at slow_cold, valley P at the end of share against a
-       10 us share: 1.057 mV against 1 mV with the drawn share switch
-       (listed), 0.88 mV with the doubled one (window bench). At 105 C the
-       figure is about 4 mV of leakage drift over the long share.
+       10 us share: 0.72 mV against 1 mV (1.057 mV with the first share
+       switch). At 105 C the figure is about 4 mV of leakage drift over
+       the long share.
        Stability in the share configuration: no right-half-plane pole,
        phase margin above 90 degrees.
    * - DR8
      - The precharge switch adds a pole-zero pair to the buffer loop.
      - blocking
      - Precharge switch within 20 kOhm (18.8 kOhm at slow_cold).
-     - buffer_phase_margin: 77.9 degrees worst, slow_cold.
+     - buffer_phase_margin: 78.1 degrees worst, slow_cold.
    * - DR9
      - The swing budget was 25 % high.
      - costs margin
      - 40 um plate, C1/C2 = 6 from one MIM unit, losses counted.
-     - swing row: 643 mV worst (slow_cold). Closed-loop gain from the
-       share-level difference to the output difference (pixel_read): 5.5
-       to 5.8 against 1 + C1/C2 = 7, the loss from a loop gain near 100
+     - swing row: 497 mV worst (slow_cold). Closed-loop gain from the
+       share-level difference to the output difference (pixel_read): 5.7
+       to 6.0 against 1 + C1/C2 = 7, the loss from a loop gain near 90
        against a feedback factor near 0.12 and M2's capacitance on N.
-       swing_plate_load, with the uncancelled plate capacitance raised from
-       about 11 to 20 fF at slow_cold (MIMs high): 460 mV against 350 mV.
+       swing_plate_load, with 9 fF more on the plate at slow_cold (MIMs
+       high): 400 mV against 350 mV.
    * - DR10
      - A reset during row 5 with sel5 high retrims with two pixels on the
        column.
@@ -107,18 +106,19 @@ that the row stands in signoff/pending with its figure.
        on the transistor short column, reset in the share phase of the
        valley row with its select held high: at every corner the held
        pixel never joined the replica, row_en stayed low through the
-       retrim, trim_done came back on time and both rows read right. The
-       plan asks for the same code as a clean run. At typical the two
-       trims gave 50 and 51 with the replica 0.7 mV apart, a code boundary
-       within a millivolt, so the row holds the code within one step; the
-       fault it guards against moves the threshold by about ten steps.
+       retrim, trim_done came back on time, both rows read right, and the
+       retrim held the first trim's code (51, 55 and 46). The plan asks
+       for the same code; an earlier run at typical gave 50 and 51 with
+       the replica 0.7 mV apart, a code boundary within a millivolt, so
+       the row holds the code within one step. The fault it guards
+       against moves the threshold by about ten steps.
    * - DR11
      - The margin row on the column deck costs about 300 CPU-minutes.
      - misses the CI aim
      - A short margin deck: the replica, one ridge and one valley pixel,
        the other pixels as their read-switch junctions and line loads.
-     - One margin sample: 62 to 68 s of CPU alone, 77 to 95 s inside the
-       loaded CI run. The whole CI run: 20 minutes on 8 cores, 148
+     - One margin sample: 62 to 68 s of CPU alone, 73 to 94 s inside the
+       loaded CI run. The whole CI run: 23 minutes on 8 cores, 171
        CPU-minutes (README, section 1).
    * - R2.1
      - Selects must change at a row boundary that no port shows.
@@ -133,8 +133,8 @@ that the row stands in signoff/pending with its figure.
        the held code, bracketed by the trim between the replica level less
        one LSB and the replica level, each side at its worst end. A wrong
        bit forces the margin to zero or below.
-     - trim_margin over 20 samples at each corner: 288 mV worst
-       (fast_hot); trim_code_room 8 codes worst (slow_cold).
+     - trim_margin over 20 samples at each corner: 209 mV worst
+       (slow_cold); trim_code_room 7 codes worst (slow_cold).
    * - R3
      - In amplify the shield floats while a valley drives O about 0.5 V
        above it, so the p+ drains on O of the short and shield PMOS, whose
@@ -146,7 +146,7 @@ that the row stands in signoff/pending with its figure.
        moved every level by -49 mV, which the vr tap (0.606 to 0.610 VDD)
        took back.
      - junction_forward_bias, the largest forward bias of any p+ or n+
-       junction in the pixel over its row: 0.16 V worst (fast_hot) against
+       junction in the pixel over its row: 0.11 V worst (slow_cold) against
        0.3 V; before the fix about 0.48 V at typical.
 
 2. Crossings
@@ -158,11 +158,10 @@ reach: ss at 1.62 V and 105 C, ff at 1.62 V and -40 C, ff at 1.62 V and
 105 C, sf and fs at 1.8 V and 27 C, ss at 1.62 V and -40 C with resistors
 and capacitors low, and ff at 1.98 V and 105 C with them high. The runs are
 ``make crossings`` (``signoff sim signoff/crossings/crossings.toml``, the
-schematics, the nominal sample), made on the commit that added the switched
-output well, before the drawn fingers and the doubled share switch. Every
-figure is in the generated document "Block benches at corner crossings".
-The figures against the own rows and the specification's rows are
-summarised in the following table.
+extracted pixel and comparator, the nominal sample) on commit 825e01c, 63
+runs in 1152 s of CPU. Every figure is in the generated document "Block
+benches at corner crossings". The figures against the own rows and the
+specification's rows are summarised in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -179,101 +178,119 @@ summarised in the following table.
      - ff, RC high
    * - valley_floor_in_read (30 mV)
      - pixel_read
-     - 98
-     - 125
-     - 152
-     - 255
-     - 167
-     - 87
-     - 271
+     - 106
+     - 133
+     - 165
+     - 269
+     - 171
+     - 83
+     - 297
    * - junction_forward_bias (0.3 V)
      - pixel_read
-     - 0.11
-     - 0.25
+     - 0.12
+     - 0.09
+     - 0.09
      - 0.10
-     - 0.20
-     - 0.21
-     - 0.26
-     - 0.14
+     - 0.10
+     - 0.11
+     - 0.12
    * - ridge_m2_headroom (0.1 V)
      - pixel_read
      - 0.29
      - 0.35
      - 0.24
-     - 0.27
-     - 0.33
-     - 0.35
+     - 0.26
+     - 0.34
+     - 0.34
      - 0.29
    * - valley_m4_headroom (0.1 V)
      - pixel_read
-     - 0.14
-     - 0.23
-     - 0.16
-     - 0.23
-     - 0.16
-     - 0.30
-     - **0.083**
+     - 0.27
+     - 0.38
+     - 0.28
+     - 0.39
+     - 0.32
+     - 0.43
+     - 0.24
    * - window_ceiling (30 mV)
      - window
-     - 274
-     - 77
-     - 271
-     - 178
-     - 335
-     - 82
-     - 441
+     - 287
+     - 97
+     - 280
+     - 189
+     - 357
+     - 108
+     - 449
+   * - share_settling (1 mV)
+     - window
+     - **3.87**
+     - 0.77
+     - **3.91**
+     - 0.80
+     - 0.72
+     - 0.73
+     - **3.62**
    * - buffer / gain phase margin (55 deg)
      - stability
-     - 78.5 / 92.7
-     - 78.0 / 92.6
-     - 78.5 / 93.0
-     - 77.9 / 92.2
-     - 77.9 / 92.0
-     - 77.6 / 94.2
-     - 78.5 / 92.0
+     - 79.1 / 94.6
+     - 78.6 / 94.6
+     - 79.0 / 94.9
+     - 78.7 / 94.4
+     - 78.6 / 94.3
+     - 78.2 / 95.8
+     - 79.1 / 93.8
+   * - switch_read (100 kOhm)
+     - switches
+     - 6.9
+     - 39
+     - 2.4
+     - 5.4
+     - 3.6
+     - **366**
+     - 1.0
    * - bias_start (10 us)
      - bias_start
-     - 1.18
+     - 1.22
+     - 1.26
      - 1.25
-     - 1.21
-     - 1.21
-     - 1.20
+     - 1.24
+     - 1.23
      - 1.29
-     - 1.34
-   * - dac_settle 31 to 32 (875 ns)
-     - dac_settle
-     - 355
-     - 305
-     - 351
-     - 324
-     - 331
-     - 315
-     - 411
+     - 1.38
    * - preamp_gain (8)
      - comparator
      - 10.5
      - 13.7
-     - 11.1
+     - 11.2
      - 12.4
      - 12.3
-     - 11.2
-     - 12.9
+     - 11.0
+     - 13.1
    * - trim_margin, nominal (100 mV)
      - margin
-     - 307
-     - 297
-     - 305
-     - 343
-     - 363
-     - 249
-     - 367
+     - 231
+     - 217
+     - 228
+     - 245
+     - 267
+     - 175
+     - 324
+   * - trim_code_room, nominal (2)
+     - margin
+     - 10
+     - 13
+     - 13
+     - 14
+     - 11
+     - 11
+     - 12
 
-The DAC levels were within 0.08 mV everywhere and the switch rows within
-their budgets except the read switch, as at slow_cold. The buffer tracking
-(2.4 to 2.8 mV) and share settling rows missed as at the sign-off corners;
-at 105 C share settling reads 3.6 to 3.8 mV of leakage drift. One case is
-new: at ff, 1.98 V and 105 C with the MIMs high the valley share level
-falls, the gain stage lifts the valley to 1.83 V and M4 keeps only 0.083 V
-of headroom. The corners cannot reach it as a row, because res and cap are
-set by the corner, so it stands in signoff/pending (crossing_ff_passives_high)
-with its candidate fix, a gain of 6.
+The DAC levels were within 0.08 mV and the other switch rows within their
+budgets everywhere. Buffer tracking (2.5 to 2.9 mV) missed at every
+crossing as at the sign-off corners, and the read switch at the
+slow-transistor, low-passive crossing as at slow_cold. Share settling,
+which sign-off holds at slow_cold, reads 3.6 to 3.9 mV at 105 C: that is
+junction leakage moving P over the 10 us share, not settling. An earlier
+run on the schematic pixel (commit 25b839a) had left the valley's M4 with
+0.083 V of headroom at ff, 1.98 V and 105 C with the MIMs high; on the
+extracted pixel with the lowered vr tap it has 0.24 V there.

@@ -14,39 +14,39 @@ MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, suppl
 
 ## 1. Results
 
-The figures below come from the CI run (`.ci/run`, whose `signoff run signoff/madcap.toml` holds each bench's printed figures to the limits) of commit @RUN@ in a clean clone. They are schematic figures: the pixels are the schematic pixel with its estimated plate and wiring loads (cells/pixel_loads.spice), and the comparator is its extracted layout. The drawn pixel signs off alone (section 5), but its extraction is not in the column yet, because its summing and sharing nodes carry far more wiring than the estimates (signoff/pending, swing_extracted). Worst values over 20 fixed-seed mismatch samples are marked "worst of 20".
+The figures below come from the CI run (`.ci/run`, whose `signoff run signoff/madcap.toml` holds each bench's printed figures to the limits) of commit 825e01c in a clean clone. The pixel and the comparator are their extracted layouts; the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring. Worst values over 20 fixed-seed mismatch samples are marked "worst of 20". signoff's own table words every row "met on the schematic" and its values.csv names the netlist "schematic", because the bias, DAC and line drivers stay schematic; its notes list the pixel and the comparator among the extracted cells.
 
 | Figure | Bench | typical | slow_cold | fast_hot | Limit or budget | Source |
 |---|---|---|---|---|---|---|
-| Ridge-to-valley swing at the comparator input | swing | @SW_T@ mV | @SW_S@ mV | @SW_F@ mV | at least 350 mV (stretch 600 mV) | schematic, extracted comparator |
-| 16-pixel pattern after trim, pixel errors (trimmed code) | column | 0 (@CODE_T@) | 0 (@CODE_S@) | 0 (@CODE_F@) | 0 | schematic, extracted comparator |
-| Row read, precharge to latched bit | column | | @RT_S@ us | | at most 5 us at slow_cold (stretch 2 us) | schematic, extracted comparator |
-| Column supply current over a row cycle | column | @SUP@ uA | | | at most 60 uA (budget 27 uA) | schematic, extracted comparator |
-| Trim margin, worst of 20 | margin | @TM_T@ mV | @TM_S@ mV | @TM_F@ mV | at least 100 mV | schematic, extracted comparator |
-| Trimmed code from either end, worst of 20 | margin | @CR_T@ | @CR_S@ | @CR_F@ | at least 2 codes | schematic, extracted comparator |
-| Output spread before trim, sigma of 20: ridge, valley, replica | pixel_read | @SP_T@ mV | @SP_S@ mV | @SP_F@ mV | 10 mV (3 sigma within the 30 mV budget) | schematic |
-| Unity-gain buffer phase margin (worse of precharge and share) | stability | @PM_T@ deg | @PM_S@ deg | @PM_F@ deg | at least 55 deg (budget 70) | schematic |
-| Gain-mode phase margin | stability | @GM_T@ deg | @GM_S@ deg | @GM_F@ deg | at least 55 deg | schematic |
-| Bias start-up, supply ramp to tail within 5 % | bias_start | @BS_T@ us | @BS_S@ us | @BS_F@ us | at most 10 us | schematic |
-| Valley share level above the OTA window floor | window | @WF_T@ mV | @WF_S@ mV | @WF_F@ mV | at least 30 mV | schematic |
-| Largest junction forward bias in the pixel over a row | pixel_read | @JF_T@ V | @JF_S@ V | @JF_F@ V | at most 0.3 V | schematic |
-| Replica from midway, column line | swing | @RM_T@ mV | @RM_S@ mV | @RM_F@ mV | 40 mV (missed at fast_hot, listed) | schematic, extracted comparator |
-| Buffer tracking, vpre to valley level | window | @BT_T@ mV | @BT_S@ mV | @BT_F@ mV | 1 mV (missed, listed) | schematic |
-| Share settling against a 10 us share | window | | @SS_S@ mV | | 1 mV at slow_cold (missed, listed) | schematic |
-| Preamplifier gain | comparator | @PG_T@ | @PG_S@ | @PG_F@ | at least 8 | extracted comparator |
+| Ridge-to-valley swing at the comparator input | swing | 600 mV | 497 mV | 620 mV | at least 350 mV (stretch 600 mV) | extracted pixel and comparator |
+| 16-pixel pattern after trim, pixel errors (trimmed code) | column | 0 (code 51) | 0 (code 55) | 0 (code 45) | 0 | extracted pixel and comparator |
+| Row read, precharge to latched bit | column | | 1.69 us | | at most 5 us at slow_cold (stretch 2 us) | extracted pixel and comparator |
+| Column supply current over a row cycle | column | 21.5 uA | | | at most 60 uA (budget 27 uA) | extracted pixel and comparator |
+| Trim margin, worst of 20 | margin | 242 mV | 209 mV | 222 mV | at least 100 mV | extracted pixel and comparator |
+| Trimmed code from either end, worst of 20 | margin | 11 | 7 | 16 | at least 2 codes | extracted pixel and comparator |
+| Output spread before trim, sigma of 20: ridge, valley, replica | pixel_read | 6.1, 6.6, 5.8 mV | 6.1, 9.1, 6.7 mV | 6.9, 7.8, 7.4 mV | 10 mV (3 sigma within the 30 mV budget) | extracted pixel |
+| Unity-gain buffer phase margin (worse of precharge and share) | stability | 78.6 deg | 78.1 deg | 78.6 deg | at least 55 deg (budget 70) | extracted pixel |
+| Gain-mode phase margin | stability | 94.3 deg | 94.1 deg | 95.4 deg | at least 55 deg | extracted pixel |
+| Bias start-up, supply ramp to tail within 5 % | bias_start | 1.23 us | 1.42 us | 1.22 us | at most 10 us | extracted pixel |
+| Valley share level above the OTA window floor | window | 219 mV | 57 mV | 321 mV | at least 30 mV | extracted pixel |
+| Largest junction forward bias in the pixel over a row | pixel_read | 0.10 V | 0.11 V | 0.10 V | at most 0.3 V | extracted pixel |
+| Replica from midway, column line | swing | +41 mV | +5 mV | +83 mV | 40 mV (missed at fast_hot, listed) | extracted pixel and comparator |
+| Buffer tracking, vpre to valley level | window | 2.6 mV | 2.8 mV | 2.7 mV | 1 mV (missed, listed) | extracted pixel |
+| Share settling against a 10 us share | window | | 0.72 mV | | 1 mV at slow_cold | extracted pixel |
+| Preamplifier gain | comparator | 12.4 | 14.3 | 10.2 | at least 8 | extracted comparator |
 | DAC codes 0, 1, 62, 63, largest error | dac_dc | 0.002 mV | 0.002 mV | 0.059 mV | 1 mV | schematic |
 | DAC settling, worst code step | dac_settle | 330 ns | 394 ns | 310 ns | 875 ns | schematic |
 
-The CPU time of the longer benches in the same run is given in the following table, in seconds of ngspice analysis time for one run, measured while CI loaded all 8 cores (a margin sample alone took 62 to 68 s). The other benches took under 30 s each.
+The CPU time of the longer benches in the same run is given in the following table, in seconds of ngspice analysis time for one run, measured while CI loaded all 8 cores. A margin sample run alone on an idle machine took 62 to 68 s (`signoff sim signoff/madcap.toml margin --samples 0`, schematic pixel); inside the loaded run it took 73 to 94 s. The other benches took under 30 s each.
 
 | Bench | typical | slow_cold | fast_hot | Runs a corner |
 |---|---|---|---|---|
-| column | @CT_T@ | @CT_S@ | @CT_F@ | 1 |
-| margin, a sample | @MT_T@ | @MT_S@ | @MT_F@ | 20 |
-| reset_read | @RR_T@ | @RR_S@ | @RR_F@ | 1 |
-| swing | @SWT_T@ | @SWT_S@ | @SWT_F@ | 1 |
+| column | 785 | 753 | 751 | 1 |
+| margin, a sample | 73 | 94 | 90 | 20 |
+| reset_read | 158 | 159 | 155 | 1 |
+| swing | 108 | 111 | 110 | 1 |
 
-The whole `.ci/run` took @WALL@ minutes of wall time on 8 cores and @CPU@ CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. Unmet figures and parts not built yet stand in signoff/pending, which CI prints. The crossings of the supply and temperature ranges are in the Design review, section 2.
+The whole `.ci/run` took 23.0 minutes of wall time on 8 cores and 171 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. Unmet figures and parts not built yet stand in signoff/pending, which CI prints. The crossings of the supply and temperature ranges are in the Design review, section 2.
 
 ## 2. Set-up and use
 
@@ -69,7 +69,6 @@ The blocks and their ports are given in the following table. Buses are spelled n
 | Block | File | Ports |
 |---|---|---|
 | pixel | cells/pixel.spice | vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b vbn vcn vpre vx vr od o n x shield |
-| pixel_loads | cells/pixel_loads.spice | vss plate shield o n x (estimated plate and wiring loads of a schematic pixel) |
 | replica | cells/replica.spice | vdd vss col sel sel_b pre pre_b share share_b amp amp_b vbn vcn vpre vx vr |
 | column_bias | cells/column_bias.spice | vdd vss iref vbn vcn vbp vpre vx vr |
 | comparator | cells/comparator.spice | vdd vss inp inn clk vbp bit bit_b |
@@ -101,10 +100,10 @@ The pixel and the comparator are drawn by Magic Tcl scripts from the kit's devic
 
 | Cell | Size | Layout | Own row, extracted: typical, slow_cold, fast_hot |
 |---|---|---|---|
-| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; C1 and C2 units in one column with C2 among them and dummies at the ends | tracking slope 0.988, 0.985, 0.989 |
+| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; C1 and C2 units in one column beside the plate with C2 among them and dummies at the ends, C_X in the top strip | tracking slope 0.988, 0.985, 0.989 |
 | comparator | 71.6 x 25.3 um | preamplifier pair common-centroid, its loads interleaved with dummies, StrongARM symmetric, SR latch beside it | preamplifier gain 12.35, 14.30, 10.17 |
 
-The extracted comparator is simulated in the column. The extracted pixel's plate came out at 119.8 fF to the shield, 36.3 fF from shield to vss and 10.9 fF from plate to vss (schematic estimates 135, 60 and 5 fF), from `signoff extract signoff/pixel.toml pixel`. Its MIM top plates sit on met4 islands cut in the shield, which left 24.9 fF of wiring on the summing node N (8.5 fF of it to the shield and 4.4 fF to the plate) and 17.8 fF on X. In the pixel testbenches that extraction raised every output level by about 400 mV and cut the closed-loop gain from 5.8 to 4.1, so it is not in the column yet (Design notes, section 20).
+Both extracted netlists are simulated in the column. The extracted plate came out at about 120 fF to the shield, 36 fF from shield to vss and 10.3 fF from plate to vss (schematic estimates 135, 60 and 5 fF), from `signoff extract signoff/pixel.toml pixel`. The MIM column stands in the strip between the plate and the wall, so the summing node N sees only 0.41 fF of the plate and 0.32 fF of the shield (Design notes, section 20).
 
 ![pixel layout](doc/pixel_layout.png)
 ![comparator layout](doc/comparator_layout.png)
