@@ -225,3 +225,12 @@ from the vr-vx segment to the vpre-vr one). The trimmed codes became 51,
 55 and 46 at typical, slow_cold and fast_hot, and the ridge's M2 headroom
 at fast_hot 0.154 V (pixel_read).
 
+23. Spread rows read no value
+-----------------------------
+
+The first CI run with the spread rows gave no value for them: pixel_read
+printed ridge_v, valley_v and replica_v twice, once from its measures and
+once from echo lines, and a sigma over samples needs one value a sample.
+The echo lines were removed, and the rows now read 5.8 to 9.1 mV at the
+three corners (CI run of 825e01c, extracted pixel).
+

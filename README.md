@@ -30,7 +30,7 @@ The figures below come from the CI run (`.ci/run`, whose `signoff run signoff/ma
 | Bias start-up, supply ramp to tail within 5 % | bias_start | 1.23 us | 1.42 us | 1.22 us | at most 10 us | extracted pixel |
 | Valley share level above the OTA window floor | window | 219 mV | 57 mV | 321 mV | at least 30 mV | extracted pixel |
 | Largest junction forward bias in the pixel over a row | pixel_read | 0.10 V | 0.11 V | 0.10 V | at most 0.3 V | extracted pixel |
-| Replica from midway, column line | swing | +41 mV | +5 mV | +83 mV | 40 mV (missed at fast_hot, listed) | extracted pixel and comparator |
+| Replica from midway, column line | swing | +41 mV | +5 mV | +83 mV | 40 mV (missed at typical and fast_hot, listed) | extracted pixel and comparator |
 | Buffer tracking, vpre to valley level | window | 2.6 mV | 2.8 mV | 2.7 mV | 1 mV (missed, listed) | extracted pixel |
 | Share settling against a 10 us share | window | | 0.72 mV | | 1 mV at slow_cold | extracted pixel |
 | Preamplifier gain | comparator | 12.4 | 14.3 | 10.2 | at least 8 | extracted comparator |
