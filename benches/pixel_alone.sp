@@ -20,7 +20,7 @@ rcn    cns   vcn    1k
 * references
 vpres  pres  0      {0.68*vdd}
 vxs    xs    0      {0.42*vdd}
-vrs    rs    0      {0.61*vdd}
+vrs    rs    0      {0.603*vdd}
 rpre   pres  vpre   1k
 rx     xs    vx     1k
 rr     rs    vr     1k

@@ -8,8 +8,10 @@
 xpix  vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
 +     vbn vcn vpre vx vr o o n x shield pixel
 
-* finger stand-in, sized midway between ridge and valley at typical on
-* the schematic pixel; on the drawn pixel it sits 41 mV high (listed)
-xcload plate vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* finger stand-in, sized on the extracted pixel so that the replica sits
+* as far above midway at fast_hot as below it at slow_cold. The MIM
+* follows its own corner while a finger does not, so it cannot sit
+* midway at every corner.
+xcload plate vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
 
 .ends replica

@@ -234,3 +234,73 @@ once from echo lines, and a sigma over samples needs one value a sample.
 The echo lines were removed, and the rows now read 5.8 to 9.1 mV at the
 three corners (CI run of 825e01c, extracted pixel).
 
+
+24. Decks that ran their transient twice
+----------------------------------------
+
+A deck with both a ``.tran`` line and a ``run`` in its ``.control`` block
+runs the transient twice in batch mode, once from the block and once
+after it. The swing deck had done so since it was written (two
+"Initial Transient Solution" lines in its log), and the column deck, given
+a ``wrdata`` for the datasheet, failed its second run because the
+controller's co-simulation can run only once. Each such block now ends in
+``quit``. The swing deck went from 110 s to 49 s of CPU at typical with the
+same figures.
+
+25. Model pixel runs with ideal phase edges
+-------------------------------------------
+
+The first pixel deck of the model bench drove the switches from bench
+sources with 2 ns edges. Its levels sat 64 mV (ridge) and 37 mV (valley)
+below the column's, so the model's swing was 4.6 % off at typical before
+any fit. The switches' charge injection depends on the edge rate, and the
+column drives them through its inv_2 and buf_4 line drivers and each
+pixel's gate cells. The deck now uses the same drivers, wire loads and
+pixel_gate, and the model's swing is within 1.3 % at typical, 0.6 % at
+slow_cold and 4.3 % at fast_hot (model bench, ``signoff sim`` at each
+corner).
+
+26. Icarus limits met by the model and its testbenches
+------------------------------------------------------
+
+Icarus 13 stops on an unpacked array localparam ("sorry: unpacked array
+parameters are not supported yet") and compares a ``string`` variable in a
+``case`` statement with a width mismatch at run time. The model's
+parameter reader takes names into a packed vector, and its DAC codes are a
+variable set at time zero. The logic testbenches avoid an automatic
+variable in a static initial block, a fixed array passed to a dynamic
+array argument, and ``.size()`` on a fixed array, all of which Icarus 13
+rejects or crashes on.
+
+27. Replica resized on the extracted pixel
+------------------------------------------
+
+The replica MIM of 2.3 x 2.3 um had been sized midway on the schematic
+pixel, and on the extracted pixel it sat at +41 mV (typical), +5 mV
+(slow_cold) and +83 mV (fast_hot) from midway, against +-40 mV. The MIM
+follows its own capacitance corner while a bench finger does not, so the
+replica's distance from midway moves by about 75 mV between the corners.
+The model bench's pixel deck gave the replica, ridge and valley levels in
+9 s a corner, and a sweep of the MIM side from 2.3 to 2.7 um put the two
+extremes equal and opposite at 2.57 um. The swing bench then read -5.8,
+-36.1 and +37.7 mV (``signoff sim``, extracted pixel and comparator), and
+the trimmed code at typical moved from 51 to 47.
+
+28. OpenROAD flow of the trim logic
+-----------------------------------
+
+Three settings of the stock flow needed changing. A command bench must
+print bare names (``setup_slack_ns = 8.3``), since the bench's name is
+added by the sign-off. Left alone, the flow buffered every port with the
+delay cell clkdlybuf4s15_1, so ``BUFFER_PORTS_ARGS`` names buf_2. The flow
+reads the SDC's period in ns and hands it to ABC, which takes it as ps, so
+``ABC_CLOCK_PERIOD_IN_PS`` is set to 125000.
+
+29. Noise analysis with KLU
+---------------------------
+
+The sign-off's header selects the KLU solver, and ngspice 45 refuses a
+``.noise`` analysis with it ("not (yet) supported"). The model bench's
+noise deck switches to Sparse 1.3 with ``option sparse`` before its
+analysis. A ``noise`` command also needs an input source with an AC value,
+which the deck gives the bias level of N.

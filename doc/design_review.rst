@@ -91,10 +91,12 @@ that the row stands in signoff/pending with its figure.
      - The swing budget was 25 % high.
      - costs margin
      - 40 um plate, C1/C2 = 6 from one MIM unit, losses counted.
-     - swing row: 497 mV worst (slow_cold). Closed-loop gain from the
-       share-level difference to the output difference (pixel_read): 5.7
-       to 6.0 against 1 + C1/C2 = 7, the loss from a loop gain near 90
-       against a feedback factor near 0.12 and M2's capacitance on N.
+     - swing row: 497 mV worst (slow_cold). The output difference is
+       G - 1 times the share-level difference, because O starts each
+       amplify phase at the share level: closed_loop_gain (pixel
+       configuration) reads 5.6 to 6.0 against C1/C2 = 6, and the model
+       bench's fit gives G = 6.45 to 6.97, the loss from a loop gain near
+       90 against a feedback factor near 0.12 and M2's capacitance on N.
        swing_plate_load, with 9 fF more on the plate at slow_cold (MIMs
        high): 400 mV against 350 mV.
    * - DR10

@@ -1,0 +1,330 @@
+=====================================================
+MADCAP capacitive fingerprint read-out column on SKY130
+=====================================================
+
+1. Description
+==============
+
+MADCAP reads one column of a capacitive fingerprint sensor. Sixteen pixels
+and a replica pixel share a column line, a column bias, a 6-bit threshold
+DAC and a comparator, and a controller in SystemVerilog sequences the rows
+and trims the threshold at power-up. It runs from 1.62 to 1.98 V over -40
+to 105 C on the sky130A PDK, with nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po devices and kit standard cells at the digital edges.
+
+Each pixel senses the finger by charge sharing. Its plate P is precharged
+to vpre and then shared with a capacitor C_X held at vx, which leaves P at
+
+    V_share = V_x + (V_pre - V_x) C_P / (C_P + C_X)
+
+with C_P the finger's capacitance (43 fF for a ridge, 0.1 fF for a valley)
+plus the plate capacitance C_g that the shield does not cancel. During
+precharge and share the pixel's five-transistor OTA runs as a unity-gain
+buffer and drives the shield beneath the plate, so the plate-to-shield
+capacitance (about 120 fF) carries no charge. The OTA is then switched
+into a capacitive amplifier of gain G = 1 + C1/C2 = 7 while P returns to
+vr, and its output
+
+    O = V_share + V_os + G (V_r - V_share)
+
+is switched onto the column line, where a valley reads about 0.6 V above a
+ridge. The comparator decides against the DAC level VDD (0.25 + k/126) and
+gives bit = 1 for a ridge. The technique follows the charge-sharing pixel
+with parasitic cancellation of Nam, Jung and Lee, "Design and
+Implementation of 160x192 pixel array capacitive type fingerprint sensor"
+(section 2).
+
+::
+
+    clk, rst_n --> column_ctrl (SystemVerilog) --> pre share amp strobe sel_rep row_en code[5:0]
+                        ^ bit                          | kit line drivers
+    sel[15:0] --> kit gates (AND row_en) --> pixel 0..15 --+
+                                             replica ------+-- col --> comparator --> bit
+    iref --> column_bias --> vbn vcn vpre vx vr vbp                       ^ vth
+                                              dac (126-unit res_high_po string)
+
+The blocks are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - pixel
+     - 40 um met5 plate over a met4 shield inside a grounded via wall, 50.8
+       um pitch (500 dpi). OTA with a 2/1 NMOS input pair, a 20/1 PMOS
+       mirror, a cascoded tail switched by the row select. C_X, C2 and six
+       C1 units of 2 x 2 um MIM. Precharge, share, restore, X-reset,
+       feedback-short, shield and read switches.
+   * - replica
+     - The pixel with a 2.57 x 2.57 um MIM in place of the finger, placed
+       midway between the ridge and valley levels.
+   * - column_bias
+     - Cascoded NMOS mirror from the 1 uA bench current to the selected
+       pixel's tail and the comparator. vpre, vx and vr are taps of one
+       res_high_po string (0.679, 0.420 and 0.603 VDD).
+   * - dac
+     - 126-unit res_high_po string, 31.5 units at each end, and a six-level
+       transmission-gate tree.
+   * - comparator
+     - Resistively loaded NMOS preamplifier, StrongARM latch and NAND SR
+       latch.
+   * - column_ctrl
+     - Row sequencer and 6-bit successive-approximation trim, placed and
+       routed on sky130_fd_sc_hd.
+
+2. Ports
+========
+
+The ports of the top level (cells/madcap.spice) are given in the following
+table. Buses are spelled name0 to name15 in SPICE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - bias current, 1 uA into the pin
+   * - plate0 to plate15
+     - analog
+     - sense plates; the finger is a capacitor from the plate to ground
+   * - sel0 to sel15
+     - input
+     - row selects, one high at a time, changed only while row_start is
+       high
+   * - clk
+     - input
+     - 8 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; its release starts the trim
+   * - bit
+     - output
+     - comparator decision of the previous row, 1 for a ridge; sampled
+       while row_start is high
+   * - trim_done
+     - output
+     - high once the trim has held its code
+   * - row_start
+     - output
+     - high for the boundary clock of every row
+
+3. Timing
+=========
+
+A row is 16 clocks of the 8 MHz clock, as given in the following table.
+Each phase line falls on a rising clock edge and the next rises on the
+following falling edge, so neighbouring phases are 62.5 ns apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Phase
+   * - 0
+     - boundary: row_start high, selects change, bit sampled
+   * - 1 to 2
+     - precharge
+   * - 3 to 8
+     - share
+   * - 9 to 15
+     - amplify, strobe high in clock 15
+
+After rst_n rises, the controller leaves reset on the second rising edge,
+waits 16 clocks for the bias, and makes six replica reads, one row each,
+keeping each trial bit where the replica reads above the DAC level.
+trim_done rises on the 114th rising edge, which is also the first boundary
+of a pixel row, and row_en follows on the falling edge half a clock later.
+The code is held until the next reset. A row read from precharge to the
+latched bit takes 1.69 us (column bench, typical); the specification's
+limit is 5 us at slow_cold.
+
+4. Operating conditions
+=======================
+
+The conditions and the sign-off corners are given in the following table.
+Every figure of section 5 is taken at these three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Process (MOS, resistors and capacitors)
+     - tt, nominal
+     - ss, high
+     - ff, low
+   * - Supply
+     - 1.8 V
+     - 1.62 V
+     - 1.98 V
+   * - Temperature
+     - 27 C
+     - -40 C
+     - 105 C
+   * - Bias current
+     - 1 uA
+     - 1 uA
+     - 1 uA
+   * - Clock
+     - 8 MHz
+     - 8 MHz
+     - 8 MHz
+
+5. Characteristics
+==================
+
+Every row of the specification (binding and stretch) and every row of the
+project's own is given at each corner. A sampled row lists the worst of its
+20 fixed-seed mismatch samples, and the spread rows give the sigma of the
+output levels before trim. The source column says whether a figure comes
+from the extracted layout (the pixel and the comparator drawn, extracted
+with their capacitances and simulated in place) or from schematics. The
+sign-off marks the column's figures as schematic because the bias, DAC,
+line drivers and controller bridges stay schematic, although the pixel and
+the comparator in them are their extracted layouts. The model row compares
+the model with the transistor column at the same corner.
+
+.. include:: figures_table.rst
+
+The figures that miss their rows are listed in signoff/pending with their
+attempts: the buffer's tracking error (about 2.7 mV against 1 mV, set by
+the OTA's loop gain of 80 to 95) and the read switch's on-resistance at
+slow_cold (366 kOhm against 100 kOhm; the column line settles and reads
+with no error at every corner). Both are own rows from the plan's budgets,
+not rows of the specification.
+
+5.1 Levels on the column line
+-----------------------------
+
+The ridge, valley, ridge, valley and replica rows of the swing bench at the
+three corners are shown below, with the level at each strobe marked.
+
+.. image:: column_levels.png
+
+5.2 Trim
+--------
+
+The trim search and the 16-pixel pattern read of the column bench at
+typical are shown below. The DAC threshold steps through six decisions
+against the replica and then holds its code while the pattern is read.
+
+.. image:: trim_search.png
+
+The trim margin of each of the 20 mismatch samples at each corner (margin
+bench, short column with the extracted pixel and comparator) is shown
+below against the specification's 100 mV.
+
+.. image:: trim_margin.png
+
+6. Column model
+===============
+
+model/column_model.sv is a timed real-number model of the column in
+SystemVerilog, run in Icarus with the controller driving it. It holds the
+share level and the amplified level of section 1 for each pixel and the
+replica, the settling of precharge, share and amplify with their own time
+constants, the DAC level VDD (0.25 + k/126) with its error interpolated
+between five measured codes, the comparator with its offset and delay, and
+the bias start-up, before which the references read zero.
+
+The model bench (benches/model.tcl) makes its parameters at each corner
+from block runs of its own: four pixels with fingers of 0.1, 15, 30 and 43
+fF and a replica, each driven by the column's own line drivers and gate
+cells, give V_pre, V_x, V_r, a least-squares fit of C_X and C_g to the
+share levels, a fit of G and V_os to the amplified levels, and the time
+constants from the valley pixel's waveforms; a staircase across the DAC
+level gives the comparator's offset and delay; a supply ramp gives the
+bias start and five DAC instances the DAC errors. It never uses the swing
+that it is compared with. The bench then reads the swing bench's pattern
+through the model and through the transistor column and prints the
+difference of the two swings. The parameters are given in the following
+table.
+
+.. include:: model_table.rst
+
+6.1 Array image
+---------------
+
+The model reads a synthetic 160 x 192 fingerprint (scripts/fingerprint.py,
+a loop pattern with a ridge period of about nine pixels) through 30,720
+column reads, one trim and then the pixels 16 rows a column load, with a
+fixed-seed output offset of 7 mV sigma a pixel, the spread measured before
+trim (``make array``). The pattern and the image read at typical are shown
+below.
+
+.. image:: array_image.png
+
+ARRAY_COUNTS
+
+7. Trim logic
+=============
+
+column_ctrl is checked by a self-checking testbench around the column
+model (benches/logic_bench.sv): reset values, 54 trims with the replica
+placed at both ends of the DAC range, on and either side of code
+boundaries and between codes, each against a reference search from the
+model's own DAC levels and comparator offset, pattern reads and their
+complement, the row and phase timing of section 3 in both halves of every
+clock, and a reset in the share phase of a read row with a pixel selected.
+A reset test in Icarus (benches/logic_reset.sv) releases rst_n at six
+phases of the clock and asserts it again in six states, and counts every
+output bit that is x or z.
+
+The controller is placed and routed by the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (flow/run.tcl), repaired and timed at the slow
+(ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners, which
+are the kit's nearest to the sign-off corners, with a 5 % derate. The
+results are given in the following table.
+
+FLOW_TABLE
+
+8. Layout
+=========
+
+The pixel and the comparator are drawn by Magic Tcl scripts from the
+kit's device generators, and each signs off alone with zero DRC errors,
+an LVS match and one row of its own (signoff/pixel.toml,
+signoff/comparator.toml). The cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Layout
+   * - pixel
+     - 50.8 x 50.8 um
+     - 40 um met5 plate, met4 shield, grounded via wall from met1 to met5;
+       input pair A B B A and mirror A A B B B B A A with dummies; C1 and C2
+       units in one column beside the plate, C_X in the top strip
+   * - comparator
+     - 71.6 x 25.3 um
+     - preamplifier pair common-centroid with interleaved loads and
+       dummies, StrongARM symmetric, SR latch beside it
+
+.. image:: pixel_layout.png
+
+.. image:: comparator_layout.png
+
+9. Planted faults
+=================
+
+Four slips that a designer could make are planted as patches on a copy
+of the project by the sign-off run, and each must fail a check that passes
+without it. They are given in the following table.
+
+FAULT_TABLE
+
+10. Estimates
+=============
+
+NOISE_AND_CPU

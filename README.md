@@ -92,7 +92,7 @@ The clock runs at 8 MHz. A row is 16 clocks, given in the following table. Each 
 | 3 to 8 | share |
 | 9 to 15 | amplify, strobe high in clock 15 |
 
-After rst_n rises, the controller leaves reset on the second rising edge, waits 16 clocks for the bias, and makes six replica reads, one row each. trim_done and row_en rise on the 114th rising edge, which is also the first boundary of a pixel row.
+After rst_n rises, the controller leaves reset on the second rising edge, waits 16 clocks for the bias, and makes six replica reads, one row each. trim_done rises on the 114th rising edge, which is also the first boundary of a pixel row, and row_en follows on the falling edge half a clock later, after sel_rep has fallen.
 
 ## 5. Layout
 
