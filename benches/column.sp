@@ -136,6 +136,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(xdut.xcolumn.col) v(xdut.xcolumn.xcore.vth) v(xdut.xcolumn.xcore.strobe_line) v(bit)
+rusage time
 * batch mode would run the .tran line once more after this block
 quit
 .endc

@@ -118,6 +118,7 @@ echo "replica_mid_mv = $&replica_mid_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata swing.dat v(xdut.col) v(xdut.xcore.strobe_line)
+rusage time
 * batch mode would run the .tran line once more after this block
 quit
 .endc

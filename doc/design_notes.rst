@@ -304,3 +304,48 @@ The sign-off's header selects the KLU solver, and ngspice 45 refuses a
 noise deck switches to Sparse 1.3 with ``option sparse`` before its
 analysis. A ``noise`` command also needs an input source with an AC value,
 which the deck gives the bias level of N.
+
+30. Buffer tracking against the OTA's length
+--------------------------------------------
+
+The buffer's tracking error from vpre to the valley level is 2.8 mV at
+slow_cold against the 1 mV of its row, with a loop gain near 80. As a
+third attempt the window bench's slow_cold deck was rerun outside the
+sign-off on the extracted pixel with its OTA devices lengthened in place
+(the drawn parasitics kept). The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair, mirror (each finger)
+     - Loop gain
+     - Tracking error
+     - Floor gap
+     - Ceiling gap
+   * - 1/1, 5/1 (drawn)
+     - 80
+     - 2.83 mV
+     - 57 mV
+     - 108 mV
+   * - 1/2, 10/2
+     - 113
+     - 2.01 mV
+     - 56 mV
+     - 80 mV
+   * - 1/4, 5/1
+     - 133
+     - 1.46 mV
+     - 50 mV
+     - 108 mV
+   * - 1/4, 20/4
+     - 171
+     - 1.43 mV
+     - 51 mV
+     - 63 mV
+
+The error falls more slowly than the loop gain rises (1.43 mV at twice
+the loop gain over the 0.26 V range of P), so part of it does not scale
+with the loop gain. A cascoded load or tail would add about
+150 mV of headroom to a window whose floor gap is 57 mV at slow_cold. The
+row stays open as out of reach with the drawn OTA, and the column reads
+with no error at every corner.
