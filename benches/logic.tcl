@@ -50,7 +50,7 @@ set log     [file join $folder $bench.log]
 # Compile
 # ------------------------------------------------------------
 file delete -force $program
-if {[catch {exec iverilog -g2012 -Wall -s $bench -o $program \
+if {[catch {exec iverilog -g2012 -Wall -I benches -s $bench -o $program \
                 benches/$bench.sv {*}$sources 2>@1} output]} {
     puts $output
     fail "$bench did not compile"

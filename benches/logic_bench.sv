@@ -40,25 +40,9 @@ module logic_bench;
   // ------------------------------------------------------------
   // Controller and column
   // ------------------------------------------------------------
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic [15:0] sel = '0;
-  logic        comp_bit;
-  logic        pre, share, amp, strobe, sel_rep, row_en, trim_done, row_start;
-  logic [5:0]  code;
+  `include "column_harness.svh"
 
-  column_ctrl dut (
-      .clk, .rst_n, .comp_bit,
-      .pre, .share, .amp, .strobe, .sel_rep, .row_en,
-      .code, .trim_done, .row_start
-  );
-
-  column_model model (
-      .pre, .share, .amp, .strobe, .sel_rep, .row_en,
-      .code, .sel, .comp_bit
-  );
-
-  always #(HALF) clk = ~clk;
+  initial sel = '0;
 
   // ------------------------------------------------------------
   // Check accounting

@@ -175,7 +175,7 @@ write_file [file join $dir model.params] $text
 # Model read of the pattern
 # ------------------------------------------------------------
 set vvp [file join $dir model_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp \
+if {[catch {exec iverilog -g2012 -I [file join $root benches] -o $vvp \
         [file join $root model column_model.sv] \
         [file join $root rtl column_ctrl.sv] \
         [file join $root benches model_tb.sv] 2>@1} message]} {

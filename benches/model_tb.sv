@@ -5,27 +5,16 @@
 
 module model_tb;
 
-  localparam real CLOCK_NS = 125.0;
-  localparam real RIDGE_FF = 43.0;
+  localparam real HALF      = 62.5;
+  localparam real RIDGE_FF  = 43.0;
   localparam real VALLEY_FF = 0.1;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        comp_bit;
-  logic        pre, share, amp, strobe, sel_rep, row_en, trim_done, row_start;
-  logic [5:0]  code;
-  logic [15:0] sel = '0;
+  `include "column_harness.svh"
 
-  column_ctrl control (
-      .clk, .rst_n, .comp_bit, .pre, .share, .amp, .strobe, .sel_rep,
-      .row_en, .code, .trim_done, .row_start
-  );
-
-  column_model column (
-      .pre, .share, .amp, .strobe, .sel_rep, .row_en, .code, .sel, .comp_bit
-  );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  initial begin
+    sel   = '0;
+    rst_n = 1'b0;
+  end
 
   // ------------------------------------------------------------
   // Pattern of the transistor swing run: ridge, valley, ridge,
@@ -41,8 +30,8 @@ module model_tb;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model_tb: no +params=FILE");
-    column.load_params(params);
-    for (int i = 0; i < 16; i++) column.finger_ff[i] = ridges[i] ? RIDGE_FF : VALLEY_FF;
+    model.load_params(params);
+    for (int i = 0; i < 16; i++) model.finger_ff[i] = ridges[i] ? RIDGE_FF : VALLEY_FF;
   end
 
   // ------------------------------------------------------------
@@ -75,9 +64,9 @@ module model_tb;
   // ------------------------------------------------------------
   always @(posedge strobe) begin
     #1;
-    if (sel_rep) replica_v = column.column_v;
+    if (sel_rep) replica_v = model.column_v;
     for (int i = 0; i < 16; i++)
-      if (row_en && sel[i]) levels[i] = column.column_v;
+      if (row_en && sel[i]) levels[i] = model.column_v;
   end
 
   initial begin
@@ -89,7 +78,7 @@ module model_tb;
     end
     $display("replica_v = %.6f", replica_v);
     $display("trim_code = %0d", code);
-    $display("threshold_v = %.6f", column.dac_level_v(code));
+    $display("threshold_v = %.6f", model.dac_level_v(code));
     $finish;
   end
 

@@ -1,6 +1,6 @@
-=====================================================
+=======================================================
 MADCAP capacitive fingerprint read-out column on SKY130
-=====================================================
+=======================================================
 
 1. Description
 ==============
@@ -22,8 +22,9 @@ plus the plate capacitance C_g that the shield does not cancel. During
 precharge and share the pixel's five-transistor OTA runs as a unity-gain
 buffer and drives the shield beneath the plate, so the plate-to-shield
 capacitance (about 120 fF) carries no charge. The OTA is then switched
-into a capacitive amplifier of gain G = 1 + C1/C2 = 7 while P returns to
-vr, and its output
+into a capacitive amplifier of gain G = 1 + C1/C2 (7 by the capacitor
+ratio, 6.5 to 7.0 in the model bench's fit) while P returns to vr, and
+its output
 
     O = V_share + V_os + G (V_r - V_share)
 
@@ -142,8 +143,8 @@ keeping each trial bit where the replica reads above the DAC level.
 trim_done rises on the 114th rising edge, which is also the first boundary
 of a pixel row, and row_en follows on the falling edge half a clock later.
 The code is held until the next reset. A row read from precharge to the
-latched bit takes 1.69 us (column bench, typical); the specification's
-limit is 5 us at slow_cold.
+latched bit takes 1.69 us at slow_cold (column bench), against the
+specification's 5 us.
 
 4. Operating conditions
 =======================
@@ -200,7 +201,9 @@ attempts: the buffer's tracking error (about 2.7 mV against 1 mV, set by
 the OTA's loop gain of 80 to 95) and the read switch's on-resistance at
 slow_cold (366 kOhm against 100 kOhm; the column line settles and reads
 with no error at every corner). Both are own rows from the plan's budgets,
-not rows of the specification.
+not rows of the specification, and each has three recorded attempts
+(doc/attempts) that show it out of reach with these devices. The stretch
+swing of 600 mV is met at fast_hot only.
 
 5.1 Levels on the column line
 -----------------------------
@@ -251,6 +254,12 @@ table.
 
 .. include:: model_table.rst
 
+C_X and C_g are the values that reproduce the four share levels, not
+capacitances measured on their own, and they read above the drawn ones (C_X
+is one 2 x 2 um MIM unit with its switch junctions). V_os takes in the
+injection of the switches at the amplify edge, and at fast_hot the
+leakage at 105 C.
+
 6.1 Array image
 ---------------
 
@@ -258,12 +267,30 @@ The model reads a synthetic 160 x 192 fingerprint (scripts/fingerprint.py,
 a loop pattern with a ridge period of about nine pixels) through 30,720
 column reads, one trim and then the pixels 16 rows a column load, with a
 fixed-seed output offset of 7 mV sigma a pixel, the spread measured before
-trim (``make array``). The pattern and the image read at typical are shown
-below.
+trim (``make array``). The pattern and the images read at typical,
+slow_cold and fast_hot are shown below, left to right.
 
 .. image:: array_image.png
 
-ARRAY_COUNTS
+The pixel errors against the pattern at each corner are given in the
+following table (``make array`` on the parameters of the CI run of commit 63baae9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed code
+     - Pixel errors of 30,720
+   * - typical
+     - 48
+     - 0
+   * - slow_cold
+     - 50
+     - 0
+   * - fast_hot
+     - 44
+     - 0
+
 
 7. Trim logic
 =============
@@ -285,7 +312,29 @@ sky130_fd_sc_hd (flow/run.tcl), repaired and timed at the slow
 are the kit's nearest to the sign-off corners, with a 5 % derate. The
 results are given in the following table.
 
-FLOW_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack
+     - 8.28 ns
+     - 9.27 ns
+   * - Worst hold slack
+     - 0.167 ns
+     - 0.110 ns
+   * - Power, the flow's report at its default activity (estimate)
+     - 15.8 uW
+     - 26.7 uW
+
+The routed block has no DRC violation from the router, 29 flip-flops and
+192 cells, 46 of them taps, 1,460 um2 of cells in a 3,416 um2 core (43 % use)
+and an 80 x 80 um die. The clock is 8 MHz, and every output must settle
+within 10 ns of the edge that launches it, because neighbouring phases are
+only 62.5 ns apart at the analog switches. comp_bit is given half a clock
+after the strobe. The figures come from the CI run of commit 63baae9 (flow bench and the flow's own
+reports in build/flow).
 
 8. Layout
 =========
@@ -320,11 +369,89 @@ signoff/comparator.toml). The cells are given in the following table.
 
 Four slips that a designer could make are planted as patches on a copy
 of the project by the sign-off run, and each must fail a check that passes
-without it. They are given in the following table.
+without it. They are given in the following table, with the figures of
+the CI run of commit 63baae9, where every one was caught.
 
-FAULT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - c1_unit_missing (pixel configuration)
+     - one of the six C1 units left out of the pixel, in the schematic and
+       the layout alike, so LVS still matches; G falls by a seventh and
+       moves the model's gain parameter and the swing
+     - closed_loop_gain, 4.83 to 5.18 over the corners against its floor of 5.4
+   * - dac_end_short (column configuration)
+     - the bottom end of the DAC string drawn as 31 units instead of 31.5
+     - dac_code0, -4.84 to -5.86 mV against +-1 mV
+   * - outb_via_missing (comparator configuration)
+     - the via2 of the StrongARM's out_b riser left out, so four gates float
+     - LVS: 20 nets in the layout against 19 in the schematic
+   * - trial_bit_wrong_sense (column configuration)
+     - the trim keeps the trial bit on the wrong comparator sense
+     - logic_bench, 13,678 failed checks
 
 10. Estimates
 =============
 
-NOISE_AND_CPU
+The read noise is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The model bench runs
+``.noise`` on the pixel in gain mode with the column line's load, from 10
+Hz to 1 GHz, with the bias resistors on N standing in for the charge that
+the feedback short leaves there, and adds the charge sampled on P and X at
+the ends of precharge and share, taken as 2 kT / (C_P + C_X) at P for a
+valley and multiplied by G. The comparator's own noise is not included.
+The results are given in the following table (the CI run of commit 63baae9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Gain-mode noise on the line, .noise
+     - 1.35 mV
+     - 1.23 mV
+     - 1.51 mV
+   * - Read noise on the line, rms
+     - 3.3 mV
+     - 2.7 mV
+     - 3.6 mV
+
+The read noise is about 1/60 of the worst trim margin (192.8 mV at
+slow_cold).
+
+The CPU time of the longest runs in the same CI run, which loaded all 8
+cores, is given in the following table in seconds of ngspice analysis
+time. These are measurements of one machine under load and serve as
+estimates for another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - column deck
+     - 811
+     - 803
+     - 804
+   * - margin sample, mean (largest) of 20
+     - 96 (123)
+     - 84 (98)
+     - 79 (86)
+   * - reset_read
+     - 132
+     - 141
+     - 132
+   * - swing
+     - 72
+     - 80
+     - 87
+
+The whole of ``.ci/run`` took 23.6 minutes on 8 cores and 176
+CPU-minutes.

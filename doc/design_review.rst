@@ -9,8 +9,9 @@ failing case is listed in the following table with its severity, the fix,
 and the testbench or run that covers it. Unless a figure says otherwise, it
 comes from the CI run of ``signoff run signoff/madcap.toml`` on commit
 825e01c in a clean clone, which simulates the extracted pixel and
-comparator in the column, at the corners named. "Listed" means
-that the row stands in signoff/pending with its figure.
+comparator in the column, at the corners named; a figure of a later run
+names its commit. "Listed" means that the row stands in signoff/pending
+with its figure.
 
 1. Cases
 ========
@@ -94,8 +95,8 @@ that the row stands in signoff/pending with its figure.
      - swing row: 497 mV worst (slow_cold). The output difference is
        G - 1 times the share-level difference, because O starts each
        amplify phase at the share level: closed_loop_gain (pixel
-       configuration) reads 5.6 to 6.0 against C1/C2 = 6, and the model
-       bench's fit gives G = 6.45 to 6.97, the loss from a loop gain near
+       configuration, CI run of 63baae9) reads 5.6 to 6.0 against C1/C2 =
+       6, and the model bench's fit gives G = 6.45 to 6.97, the loss from a loop gain near
        90 against a feedback factor near 0.12 and M2's capacitance on N.
        swing_plate_load, with 9 fF more on the plate at slow_cold (MIMs
        high): 400 mV against 350 mV.
@@ -114,14 +115,20 @@ that the row stands in signoff/pending with its figure.
        the replica 0.7 mV apart, a code boundary within a millivolt, so
        the row holds the code within one step. The fault it guards
        against moves the threshold by about ten steps.
+       logic_bench, on the column model: a reset in the share phase of a
+       read row with pixel 5 selected puts every output at its reset value
+       at once, leaves no pixel selected, and the retrim holds the same
+       code.
    * - DR11
      - The margin row on the column deck costs about 300 CPU-minutes.
      - misses the CI aim
      - A short margin deck: the replica, one ridge and one valley pixel,
        the other pixels as their read-switch junctions and line loads.
-     - One margin sample: 62 to 68 s of CPU alone, 73 to 94 s inside the
-       loaded CI run. The whole CI run: 23 minutes on 8 cores, 171
-       CPU-minutes (README, section 1).
+     - One margin sample: 62 to 68 s of CPU alone, 79 to 96 s on average
+       and 123 s at most inside the loaded CI run of 63baae9. That whole CI
+       run, with the model bench, the logic benches, the flow and the four
+       planted faults: 23.6 minutes on 8 cores, 176 CPU-minutes (README,
+       section 1).
    * - R2.1
      - Selects must change at a row boundary that no port shows.
      - costs reads

@@ -13,6 +13,7 @@ statistic where it has one."""
 
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -59,9 +60,35 @@ def load_values(rundir):
                 value = float(record["value"])
             except ValueError:
                 fail(f"{path}: {record['row']} at {record['where']} is '{record['value']}'")
+            # a statistic over samples comes as one value that names its count
+            counted = re.search(r"of (\d+) samples", record["where"])
             values.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (value, record["netlist"]))
+                (value, record["netlist"], int(counted.group(1)) if counted else None))
     return values
+
+
+# What each bench simulates. The sign-off names a run's netlist
+# "schematic" wherever one cell in it stays a schematic, so the drawn
+# blocks inside are named here.
+SOURCES = {
+    "swing": "extracted pixel and comparator in the column",
+    "column": "extracted pixel and comparator in the column",
+    "margin": "extracted pixel and comparator in the short column",
+    "reset_read": "extracted pixel and comparator in the short column",
+    "ctrl": "extracted pixel and comparator in the column",
+    "model": "model against the extracted pixel and comparator",
+    "stability": "extracted pixel",
+    "bias_start": "extracted pixel, schematic bias",
+    "window": "extracted pixel",
+    "switches": "extracted pixel",
+    "pixel_read": "extracted pixel",
+    "comparator": "extracted comparator",
+    "dac_dc": "schematic",
+    "dac_settle": "schematic",
+    "logic_bench": "RTL with the model",
+    "logic_reset": "RTL",
+    "flow": "routed layout of the trim logic",
+}
 
 
 def statistic(row, numbers):
@@ -168,9 +195,14 @@ def main(arguments):
                     cells.append("not run")
                     verdicts.append(False)
                     continue
-                value = statistic(row, [number for number, _ in runs])
-                sources.update(netlist for _, netlist in runs)
-                samples = f" ({len(runs)})" if len(runs) > 1 else ""
+                counts = [count for _, _, count in runs if count]
+                if counts:
+                    value = runs[0][0]
+                    samples = f" ({counts[0]})"
+                else:
+                    value = statistic(row, [number for number, _, _ in runs])
+                    samples = f" ({len(runs)})" if len(runs) > 1 else ""
+                sources.update(netlist for _, netlist, _ in runs)
                 cells.append(f"{value:.4g}{samples}")
                 verdicts.append(met(row, value))
             if row.get("stretch"):
@@ -178,8 +210,9 @@ def main(arguments):
             else:
                 status = "met" if all(verdicts) else "unmet"
             source = ", ".join(sorted("extracted layout" if s == "layout" else s for s in sources))
-            if row["figure"].startswith("model."):
-                source = "model against extracted layout"
+            bench = row["figure"].split(".")[0]
+            if sources == {"schematic"} or sources == {"configured"}:
+                source = SOURCES.get(bench, source)
             kind = "own" if row["own"] else ("stretch" if row.get("stretch") else "binding")
             lines.append([f"{row.get('about', row['name'])} ({row['name']})", kind,
                           limit_text(row), *cells, source or "none", status])

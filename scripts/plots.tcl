@@ -148,7 +148,7 @@ set xtics ('typical' 10.5, 'slow cold' 32.5, 'fast hot' 54.5)
 set key off
 set grid ytics
 set arrow from 0,100 to 66,100 nohead lw 1.5 dt 2 lc rgb 'black'
-set label 'limit' at 60,112
+set label 'limit' at 20.3,110
 set title 'Trim margin of each mismatch sample, extracted pixel and comparator'
 plot [join $plots ", \\\n     "]"
 

@@ -7,20 +7,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. model extract.tcl]
 set cases [file join $here cases]
 
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_extract_test.[pid]]
-file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $here check.tcl]
+set work [scratch model_extract_test]
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
@@ -187,6 +175,4 @@ foreach row [comparator_rows 1.25e-3 {0.6e-9 0.9e-9}] {
 }
 check "swapped comparator sense fails" [fails {extract::comparator_offset $swapped 40}]
 
-file delete -force $work
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $work ""

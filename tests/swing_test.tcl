@@ -7,20 +7,8 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts swing.tcl]
 source $script
 
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] swing_test.[pid]]
-file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $here check.tcl]
+set work [scratch swing_test]
 
 # Run the script as CI does and return {exit output}
 proc run {args} {
@@ -123,6 +111,4 @@ check bad_pattern_fails [expr {$status != 0}]
 lassign [run $known rr] status output
 check no_valley_fails [expr {$status != 0}]
 
-file delete -force $work
-puts "swing tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $work "swing tests: "

@@ -14,53 +14,38 @@ MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, suppl
 
 ## 1. Results
 
-The figures below come from the CI run (`.ci/run`, whose `signoff run signoff/madcap.toml` holds each bench's printed figures to the limits) of commit 825e01c in a clean clone. The pixel and the comparator are their extracted layouts; the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring. Worst values over 20 fixed-seed mismatch samples are marked "worst of 20". signoff's own table words every row "met on the schematic" and its values.csv names the netlist "schematic", because the bias, DAC and line drivers stay schematic; its notes list the pixel and the comparator among the extracted cells.
+The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. Its tables are generated from the CI run of commit 63baae9 in a clean clone by `make datasheet`. The main figures of that run are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
 
-| Figure | Bench | typical | slow_cold | fast_hot | Limit or budget | Source |
-|---|---|---|---|---|---|---|
-| Ridge-to-valley swing at the comparator input | swing | 600 mV | 497 mV | 620 mV | at least 350 mV (stretch 600 mV) | extracted pixel and comparator |
-| 16-pixel pattern after trim, pixel errors (trimmed code) | column | 0 (code 51) | 0 (code 55) | 0 (code 45) | 0 | extracted pixel and comparator |
-| Row read, precharge to latched bit | column | | 1.69 us | | at most 5 us at slow_cold (stretch 2 us) | extracted pixel and comparator |
-| Column supply current over a row cycle | column | 21.5 uA | | | at most 60 uA (budget 27 uA) | extracted pixel and comparator |
-| Trim margin, worst of 20 | margin | 242 mV | 209 mV | 222 mV | at least 100 mV | extracted pixel and comparator |
-| Trimmed code from either end, worst of 20 | margin | 11 | 7 | 16 | at least 2 codes | extracted pixel and comparator |
-| Output spread before trim, sigma of 20: ridge, valley, replica | pixel_read | 6.1, 6.6, 5.8 mV | 6.1, 9.1, 6.7 mV | 6.9, 7.8, 7.4 mV | 10 mV (3 sigma within the 30 mV budget) | extracted pixel |
-| Unity-gain buffer phase margin (worse of precharge and share) | stability | 78.6 deg | 78.1 deg | 78.6 deg | at least 55 deg (budget 70) | extracted pixel |
-| Gain-mode phase margin | stability | 94.3 deg | 94.1 deg | 95.4 deg | at least 55 deg | extracted pixel |
-| Bias start-up, supply ramp to tail within 5 % | bias_start | 1.23 us | 1.42 us | 1.22 us | at most 10 us | extracted pixel |
-| Valley share level above the OTA window floor | window | 219 mV | 57 mV | 321 mV | at least 30 mV | extracted pixel |
-| Largest junction forward bias in the pixel over a row | pixel_read | 0.10 V | 0.11 V | 0.10 V | at most 0.3 V | extracted pixel |
-| Replica from midway, column line | swing | +41 mV | +5 mV | +83 mV | 40 mV (missed at typical and fast_hot, listed) | extracted pixel and comparator |
-| Buffer tracking, vpre to valley level | window | 2.6 mV | 2.8 mV | 2.7 mV | 1 mV (missed, listed) | extracted pixel |
-| Share settling against a 10 us share | window | | 0.72 mV | | 1 mV at slow_cold | extracted pixel |
-| Preamplifier gain | comparator | 12.4 | 14.3 | 10.2 | at least 8 | extracted comparator |
-| DAC codes 0, 1, 62, 63, largest error | dac_dc | 0.002 mV | 0.002 mV | 0.059 mV | 1 mV | schematic |
-| DAC settling, worst code step | dac_settle | 330 ns | 394 ns | 310 ns | 875 ns | schematic |
-
-The CPU time of the longer benches in the same run is given in the following table, in seconds of ngspice analysis time for one run, measured while CI loaded all 8 cores. A margin sample run alone on an idle machine took 62 to 68 s (`signoff sim signoff/madcap.toml margin --samples 0`, schematic pixel); inside the loaded run it took 73 to 94 s. The other benches took under 30 s each.
-
-| Bench | typical | slow_cold | fast_hot | Runs a corner |
+| Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| column | 785 | 753 | 751 | 1 |
-| margin, a sample | 73 | 94 | 90 | 20 |
-| reset_read | 158 | 159 | 155 | 1 |
-| swing | 108 | 111 | 110 | 1 |
+| Ridge-to-valley swing at the comparator input | 600 mV | 497 mV | 620 mV | at least 350 mV (stretch 600 mV) |
+| 16-pixel pattern after trim, pixel errors (trimmed code) | 0 (47) | 0 (51) | 0 (42) | 0 |
+| Row read, precharge to latched bit | | 1.69 us | | at most 5 us (stretch 2 us) |
+| Column supply current over a row cycle | 21.4 uA | | | at most 60 uA |
+| Trim margin, worst of 20 mismatch samples | 277 mV | 193 mV | 269 mV | at least 100 mV |
+| Trimmed code from either end, worst of 20 | 14 | 10 | 19 | at least 2 codes |
+| Buffer and gain-mode phase margins | 78.6, 94.3 deg | 78.1, 94.2 deg | 78.6, 95.4 deg | at least 55 deg |
+| Model against transistors on the swing | 1.3 % | 0.6 % | 4.3 % | within 10 % |
+| Trim logic: bench failures, unknown outputs after reset | 0, 0 | | | 0 |
+| Trim logic routed: violations, setup and hold slack (slow and fast Liberty, 5 % derate) | 0, 8.28 ns, 0.110 ns | | | 0, at least 0 |
 
-The whole `.ci/run` took 23.0 minutes of wall time on 8 cores and 171 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. Unmet figures and parts not built yet stand in signoff/pending, which CI prints. The crossings of the supply and temperature ranges are in the Design review, section 2.
+Two own rows from the plan's budgets stay unmet with three recorded attempts each (doc/attempts): the buffer's tracking error (2.6 to 2.8 mV against 1 mV) and the read switch at slow_cold (366 kOhm against 100 kOhm). The column reads with no error at every corner. They stand in signoff/pending, which CI prints.
+
+The whole `.ci/run` of commit 63baae9 took 23.6 minutes of wall time on 8 cores and 176 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. The longest runs were the column deck (803 to 811 s of CPU a corner) and the 60 margin samples (79 to 96 s each on average, 123 s at most), measured while CI loaded all 8 cores.
 
 ## 2. Set-up and use
 
-The project needs the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, Magic 8.3 and KLayout with the sky130A PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on the list in signoff/pending. `make crossings` also needs GNU time (`/usr/bin/time`).
+The project needs the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, Magic 8.3 and KLayout with the sky130A PDK under `$PDK_ROOT`, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands on the list in signoff/pending. `make crossings` also needs GNU time (`/usr/bin/time`), and `make array` and `make datasheet` need Python 3.11 or later and gnuplot.
 
 The main job, the column trimming itself and reading the default 16-pixel pattern at the typical corner, printing the trimmed code, the pixel errors and the swing:
 
     make all && signoff sim signoff/madcap.toml column swing --corner typical
 
-The tests (the swing measurement and the controller testbench):
+The tests (the swing measurement, the model's parameter extraction and the controller testbench):
 
     make test
 
-CI (`.ci/run`) installs what it needs, builds everything (the controller and both layouts), runs `make test`, then `signoff run` on each configuration in signoff/ (madcap.toml, pixel.toml, comparator.toml), and prints signoff/pending. Outside CI, `make crossings` runs each block's shortest bench at the corner crossings and regenerates doc/crossings_table.rst, and `make plots` regenerates the layout pictures in doc/.
+CI (`.ci/run`) installs what it needs, builds everything (the controller and both layouts), runs `make test`, then `signoff run` on each configuration in signoff/ (madcap.toml, pixel.toml, comparator.toml), and prints signoff/pending. Outside CI, `make crossings` runs each block's shortest bench at the corner crossings and regenerates doc/crossings_table.rst, `make plots` regenerates the layout pictures in doc/, `make flow` places and routes the trim logic into build/flow, `make array` reads a 160 x 192 synthetic fingerprint through the column model with each corner's parameters from the last sign-off run and writes doc/array_image.png, and `make datasheet SIGNOFF_RUNS=DIR RUN_LABEL="..."` regenerates the datasheet's tables and plots from a whole sign-off run.
 
 ## 3. Blocks and ports
 
