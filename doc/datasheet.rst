@@ -244,10 +244,10 @@ from block runs of its own: four pixels with fingers of 0.1, 15, 30 and 43
 fF and a replica, each driven by the column's own line drivers and gate
 cells, give V_pre, V_x, V_r, a least-squares fit of C_X and C_g to the
 share levels, a fit of G and V_os to the amplified levels, and the time
-constants from the valley pixel's waveforms; a staircase across the DAC
-level gives the comparator's offset and delay; a supply ramp gives the
-bias start and five DAC instances the DAC errors. It never uses the swing
-that it is compared with. The bench then reads the swing bench's pattern
+constants from the valley pixel's waveforms. A staircase across the DAC
+level gives the comparator's offset and delay. A supply ramp gives the
+bias start, and five DAC instances give the DAC errors. The bench never
+uses the swing that the model is compared with. The bench then reads the swing bench's pattern
 through the model and through the transistor column and prints the
 difference of the two swings. The parameters are given in the following
 table.
@@ -256,9 +256,9 @@ table.
 
 C_X and C_g are the values that reproduce the four share levels, not
 capacitances measured on their own, and they read above the drawn ones (C_X
-is one 2 x 2 um MIM unit with its switch junctions). V_os takes in the
-injection of the switches at the amplify edge, and at fast_hot the
-leakage at 105 C.
+is one 2 x 2 um MIM unit with its switch junctions). V_os holds every
+offset of the amplify phase that does not scale with the step, and it is
+largest at fast_hot.
 
 6.1 Array image
 ---------------
@@ -273,7 +273,8 @@ slow_cold and fast_hot are shown below, left to right.
 .. image:: array_image.png
 
 The pixel errors against the pattern at each corner are given in the
-following table (``make array`` on the parameters of the CI run of commit 63baae9).
+following table (``make array`` on the parameters of the CI run of
+commit 119448e).
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +334,7 @@ The routed block has no DRC violation from the router, 29 flip-flops and
 and an 80 x 80 um die. The clock is 8 MHz, and every output must settle
 within 10 ns of the edge that launches it, because neighbouring phases are
 only 62.5 ns apart at the analog switches. comp_bit is given half a clock
-after the strobe. The figures come from the CI run of commit 63baae9 (flow bench and the flow's own
+after the strobe. The figures come from the CI run of commit 119448e (flow bench and the flow's own
 reports in build/flow).
 
 8. Layout
@@ -370,7 +371,7 @@ signoff/comparator.toml). The cells are given in the following table.
 Four slips that a designer could make are planted as patches on a copy
 of the project by the sign-off run, and each must fail a check that passes
 without it. They are given in the following table, with the figures of
-the CI run of commit 63baae9, where every one was caught.
+the CI run of commit 119448e, where every one was caught.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +404,7 @@ Hz to 1 GHz, with the bias resistors on N standing in for the charge that
 the feedback short leaves there, and adds the charge sampled on P and X at
 the ends of precharge and share, taken as 2 kT / (C_P + C_X) at P for a
 valley and multiplied by G. The comparator's own noise is not included.
-The results are given in the following table (the CI run of commit 63baae9).
+The results are given in the following table (the CI run of commit 119448e).
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +422,8 @@ The results are given in the following table (the CI run of commit 63baae9).
      - 2.7 mV
      - 3.6 mV
 
-The read noise is about 1/60 of the worst trim margin (192.8 mV at
-slow_cold).
+The largest estimate, 3.6 mV at fast_hot, is under 2 % of the smallest
+trim margin, 192.8 mV at slow_cold.
 
 The CPU time of the longest runs in the same CI run, which loaded all 8
 cores, is given in the following table in seconds of ngspice analysis
@@ -437,21 +438,21 @@ estimates for another.
      - slow_cold
      - fast_hot
    * - column deck
-     - 811
-     - 803
-     - 804
+     - 779
+     - 791
+     - 752
    * - margin sample, mean (largest) of 20
-     - 96 (123)
-     - 84 (98)
-     - 79 (86)
+     - 80 (88)
+     - 83 (93)
+     - 77 (85)
    * - reset_read
-     - 132
+     - 144
      - 141
-     - 132
+     - 141
    * - swing
-     - 72
-     - 80
-     - 87
+     - 60
+     - 54
+     - 49
 
-The whole of ``.ci/run`` took 23.6 minutes on 8 cores and 176
+The whole of ``.ci/run`` took 22.5 minutes on 8 cores and 167
 CPU-minutes.

@@ -95,7 +95,7 @@ with its figure.
      - swing row: 497 mV worst (slow_cold). The output difference is
        G - 1 times the share-level difference, because O starts each
        amplify phase at the share level: closed_loop_gain (pixel
-       configuration, CI run of 63baae9) reads 5.6 to 6.0 against C1/C2 =
+       configuration, CI run of 119448e) reads 5.6 to 6.0 against C1/C2 =
        6, and the model bench's fit gives G = 6.45 to 6.97, the loss from a loop gain near
        90 against a feedback factor near 0.12 and M2's capacitance on N.
        swing_plate_load, with 9 fF more on the plate at slow_cold (MIMs
@@ -124,10 +124,10 @@ with its figure.
      - misses the CI aim
      - A short margin deck: the replica, one ridge and one valley pixel,
        the other pixels as their read-switch junctions and line loads.
-     - One margin sample: 62 to 68 s of CPU alone, 79 to 96 s on average
-       and 123 s at most inside the loaded CI run of 63baae9. That whole CI
+     - One margin sample: 62 to 68 s of CPU alone, 77 to 83 s on average
+       and 93 s at most inside the loaded CI run of 119448e. That whole CI
        run, with the model bench, the logic benches, the flow and the four
-       planted faults: 23.6 minutes on 8 cores, 176 CPU-minutes (README,
+       planted faults: 22.5 minutes on 8 cores, 167 CPU-minutes (README,
        section 1).
    * - R2.1
      - Selects must change at a row boundary that no port shows.

@@ -14,7 +14,7 @@ MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, suppl
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. Its tables are generated from the CI run of commit 63baae9 in a clean clone by `make datasheet`. The main figures of that run are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
+The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. Its tables are generated from the CI run of commit 119448e in a clean clone by `make datasheet`. The main figures of that run are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The datasheet (doc/datasheet.rst) gives every row of the specification and every
 
 Two own rows from the plan's budgets stay unmet with three recorded attempts each (doc/attempts): the buffer's tracking error (2.6 to 2.8 mV against 1 mV) and the read switch at slow_cold (366 kOhm against 100 kOhm). The column reads with no error at every corner. They stand in signoff/pending, which CI prints.
 
-The whole `.ci/run` of commit 63baae9 took 23.6 minutes of wall time on 8 cores and 176 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. The longest runs were the column deck (803 to 811 s of CPU a corner) and the 60 margin samples (79 to 96 s each on average, 123 s at most), measured while CI loaded all 8 cores.
+The whole `.ci/run` of commit 119448e took 22.5 minutes of wall time on 8 cores and 167 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. The longest runs were the column deck (752 to 791 s of CPU a corner) and the 60 margin samples (77 to 83 s each on average, 93 s at most), measured while CI loaded all 8 cores.
 
 ## 2. Set-up and use
 
