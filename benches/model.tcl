@@ -114,14 +114,14 @@ if {[catch {
     lassign [extract::gain_fit $shares $outputs $vr_v] gain os
 
     # valley pixel: plate, line, pre_b line, share line, amp line
-    set rows [extract::read_table [file join $dir pixel_valley.dat] 6]
+    set rows [waveform::read_table [file join $dir pixel_valley.dat] 6]
     set half [expr {$vdd_v / 2.0}]
-    set share_on [extract::crossings $rows 4 $half rise]
-    set share_off [extract::crossings $rows 4 $half fall]
-    set amp_on [extract::crossings $rows 5 $half rise]
-    set amp_off [extract::crossings $rows 5 $half fall]
-    set pre_on [extract::crossings $rows 3 $half fall]
-    set pre_off [extract::crossings $rows 3 $half rise]
+    set share_on [waveform::crossings $rows 4 $half rise]
+    set share_off [waveform::crossings $rows 4 $half fall]
+    set amp_on [waveform::crossings $rows 5 $half rise]
+    set amp_off [waveform::crossings $rows 5 $half fall]
+    set pre_on [waveform::crossings $rows 3 $half fall]
+    set pre_off [waveform::crossings $rows 3 $half rise]
     if {[llength $share_on] < 1 || [llength $amp_off] < 1 || [llength $pre_on] < 2 || [llength $pre_off] < 2} {
         error "the valley pixel's phase lines do not switch as two rows"
     }
@@ -130,13 +130,13 @@ if {[catch {
     # the second row's precharge starts from vr
     set tau_pre [extract::time_constant $rows 1 [lindex $pre_on 1] [lindex $pre_off 1]]
 
-    set rows [extract::read_table [file join $dir comparator.dat] 5]
+    set rows [waveform::read_table [file join $dir comparator.dat] 5]
     set offset [extract::comparator_offset $rows 40]
     set delay [extract::comparator_delay $rows 40]
 
     set refs [extract::read_measures [file join $dir model_refs.log] \
         {vdd_v dac0_v dac16_v dac32_v dac48_v dac63_v}]
-    set rows [extract::read_table [file join $dir refs.dat] 5]
+    set rows [waveform::read_table [file join $dir refs.dat] 5]
     set bias [extract::latest_settle $rows {1 2 3 4} 0.01]
 
     set noise [extract::read_measures [file join $dir model_noise.log] onoise_mv]

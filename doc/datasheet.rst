@@ -21,15 +21,15 @@ with C_P the finger's capacitance (43 fF for a ridge, 0.1 fF for a valley)
 plus the plate capacitance C_g that the shield does not cancel. During
 precharge and share the pixel's five-transistor OTA runs as a unity-gain
 buffer and drives the shield beneath the plate, so the plate-to-shield
-capacitance (about 120 fF) carries no charge. The OTA is then switched
+capacitance (about 120 fF in the extracted pixel) carries no charge. The OTA is then switched
 into a capacitive amplifier of gain G = 1 + C1/C2 (7 by the capacitor
-ratio, 6.5 to 7.0 in the model bench's fit) while P returns to vr, and
+ratio, 6.5 to 7.0 in the model bench's fit of section 6) while P returns to vr, and
 its output
 
     O = V_share + V_os + G (V_r - V_share)
 
-is switched onto the column line, where a valley reads about 0.6 V above a
-ridge. The comparator decides against the DAC level VDD (0.25 + k/126) and
+is switched onto the column line, where a valley reads 0.5 to 0.62 V above a
+ridge (section 5). The comparator decides against the DAC level VDD (0.25 + k/126) and
 gives bit = 1 for a ridge. The technique follows the charge-sharing pixel
 with parasitic cancellation of Nam, Jung and Lee, "Design and
 Implementation of 160x192 pixel array capacitive type fingerprint sensor"
@@ -143,8 +143,8 @@ keeping each trial bit where the replica reads above the DAC level.
 trim_done rises on the 114th rising edge, which is also the first boundary
 of a pixel row, and row_en follows on the falling edge half a clock later.
 The code is held until the next reset. A row read from precharge to the
-latched bit takes 1.69 us at slow_cold (column bench), against the
-specification's 5 us.
+latched bit takes 1.69 us at slow_cold (column bench, CI run of commit
+119448e, extracted pixel and comparator), against the specification's 5 us.
 
 4. Operating conditions
 =======================

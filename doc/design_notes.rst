@@ -245,7 +245,7 @@ after it. The swing deck had done so since it was written (two
 a ``wrdata`` for the datasheet, failed its second run because the
 controller's co-simulation can run only once. Each such block now ends in
 ``quit``. The swing deck went from 110 s to 49 s of CPU at typical with the
-same figures.
+same figures (``signoff sim`` at typical, extracted pixel and comparator).
 
 25. Model pixel runs with ideal phase edges
 -------------------------------------------
@@ -310,8 +310,8 @@ which the deck gives the bias level of N.
 
 The buffer's tracking error from vpre to the valley level is 2.8 mV at
 slow_cold against the 1 mV of its row, with a loop gain near 80. As a
-third attempt the window bench's slow_cold deck was rerun outside the
-sign-off on the extracted pixel with its OTA devices lengthened in place
+third attempt the window bench's slow_cold deck of the sign-off run of
+commit 3922bd1 was rerun outside the sign-off on the extracted pixel with its OTA devices lengthened in place
 (the drawn parasitics kept). The results are given in the following table.
 
 .. list-table::

@@ -2,49 +2,13 @@
 # extract.tcl   Column model parameters from block runs
 # ------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. scripts waveform.tcl]
+
 namespace eval extract {}
 
 # ------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------
-# A table from ngspice's wrdata with wr_singlescale and wr_vecnames:
-# a header naming the columns, then one row of numbers a time point.
-proc extract::read_table {path columns} {
-    if {![file readable $path]} {
-        error "no table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-
-    if {[llength $lines] < 3} {
-        error "$path holds [llength $lines] lines, too few for a waveform"
-    }
-    set header [lindex $lines 0]
-    if {[llength $header] != $columns || [string is double -strict [lindex $header 0]]} {
-        error "$path: the first line must name $columns columns, not '$header'"
-    }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != $columns} {
-            error "$path line $number: $columns columns expected, found '$line'"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "$path line $number: '$value' is not a finite number"
-            }
-        }
-        if {[llength $rows] && [lindex $line 0] < [lindex $rows end 0]} {
-            error "$path line $number: time runs backwards"
-        }
-        lappend rows $line
-    }
-    return $rows
-}
-
 # Measures from an ngspice log, "name = value" with the last one kept
 proc extract::read_measures {path names} {
     if {![file readable $path]} {
@@ -67,61 +31,6 @@ proc extract::read_measures {path names} {
         dict set found $name $value
     }
     return $found
-}
-
-# ------------------------------------------------------------
-# Waveform helpers
-# ------------------------------------------------------------
-proc extract::value_at {rows column time} {
-    set previous [lindex $rows 0]
-    if {$time < [lindex $previous 0] || $time > [lindex $rows end 0]} {
-        error "time $time lies outside the waveform"
-    }
-    foreach row [lrange $rows 1 end] {
-        set t0 [lindex $previous 0]
-        set t1 [lindex $row 0]
-        if {$time <= $t1} {
-            set v0 [lindex $previous $column]
-            set v1 [lindex $row $column]
-            if {$t1 == $t0} {return $v1}
-            return [expr {$v0 + ($time - $t0) / ($t1 - $t0) * ($v1 - $v0)}]
-        }
-        set previous $row
-    }
-    return [lindex $rows end $column]
-}
-
-# Times at which a column crosses a level in one direction (rise or fall)
-proc extract::crossings {rows column level direction} {
-    set times {}
-    set previous [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        set v0 [lindex $previous $column]
-        set v1 [lindex $row $column]
-        set rising [expr {$v0 < $level && $v1 >= $level}]
-        set falling [expr {$v0 > $level && $v1 <= $level}]
-        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-            set t0 [lindex $previous 0]
-            set t1 [lindex $row 0]
-            lappend times [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
-        }
-        set previous $row
-    }
-    return $times
-}
-
-proc extract::midlevel {rows column} {
-    set low Inf
-    set high -Inf
-    foreach row $rows {
-        set value [lindex $row $column]
-        if {$value < $low} {set low $value}
-        if {$value > $high} {set high $value}
-    }
-    if {$high - $low < 0.1} {
-        error "column $column never switches"
-    }
-    return [expr {($low + $high) / 2.0}]
 }
 
 # Least-squares line, returns {slope intercept}
@@ -200,8 +109,8 @@ proc extract::gain_fit {shares_v outputs_v vr} {
 # Time from a phase edge until a node has covered 1 - 1/e of its step
 # to the end of the phase
 proc extract::time_constant {rows column start end} {
-    set from [value_at $rows $column $start]
-    set to [value_at $rows $column $end]
+    set from [waveform::value_at $rows $column $start]
+    set to [waveform::value_at $rows $column $end]
     set step [expr {$to - $from}]
     if {abs($step) < 1e-3} {
         error "column $column moves [expr {1000.0 * $step}] mV from $start to $end s, too little for a time constant"
@@ -212,7 +121,7 @@ proc extract::time_constant {rows column start end} {
         set time [lindex $row 0]
         if {$time >= $start && $time <= $end} {lappend inside $row}
     }
-    set times [crossings $inside $column $level [expr {$step > 0 ? "rise" : "fall"}]]
+    set times [waveform::crossings $inside $column $level [expr {$step > 0 ? "rise" : "fall"}]]
     if {![llength $times]} {
         error "column $column never reaches 63 % of its step between $start and $end s"
     }
@@ -252,16 +161,16 @@ proc extract::latest_settle {rows columns fraction} {
 # is the bit halfway to the next strobe; the overdrive is the line
 # against the threshold at the strobe. Returns a list of {time overdrive bit}.
 proc extract::decisions {rows} {
-    set strobe_half [midlevel $rows 3]
-    set bit_half [midlevel $rows 4]
-    set strobes [crossings $rows 3 $strobe_half rise]
+    set strobe_half [waveform::midlevel $rows 3]
+    set bit_half [waveform::midlevel $rows 4]
+    set strobes [waveform::crossings $rows 3 $strobe_half rise]
     if {[llength $strobes] < 3} {
         error "the strobe rises [llength $strobes] times, too few for decisions"
     }
     set result {}
     foreach time [lrange $strobes 0 end-1] next [lrange $strobes 1 end] {
-        set overdrive [expr {[value_at $rows 1 $time] - [value_at $rows 2 $time]}]
-        set bit [expr {[value_at $rows 4 [expr {($time + $next) / 2.0}]] > $bit_half}]
+        set overdrive [expr {[waveform::value_at $rows 1 $time] - [waveform::value_at $rows 2 $time]}]
+        set bit [expr {[waveform::value_at $rows 4 [expr {($time + $next) / 2.0}]] > $bit_half}]
         lappend result [list $time $overdrive $bit]
     }
     return $result
@@ -293,10 +202,10 @@ proc extract::comparator_offset {rows stairs} {
 # Longest strobe-to-bit delay over the decisions after the staircase
 # that change the bit
 proc extract::comparator_delay {rows stairs} {
-    set bit_half [midlevel $rows 4]
-    set strobe_half [midlevel $rows 3]
-    set strobes [crossings $rows 3 $strobe_half rise]
-    set edges [concat [crossings $rows 4 $bit_half rise] [crossings $rows 4 $bit_half fall]]
+    set bit_half [waveform::midlevel $rows 4]
+    set strobe_half [waveform::midlevel $rows 3]
+    set strobes [waveform::crossings $rows 3 $strobe_half rise]
+    set edges [concat [waveform::crossings $rows 4 $bit_half rise] [waveform::crossings $rows 4 $bit_half fall]]
     set longest -Inf
     foreach time [lrange $strobes $stairs end] next [concat [lrange $strobes [expr {$stairs + 1}] end] Inf] {
         foreach edge $edges {

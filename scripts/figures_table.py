@@ -12,7 +12,6 @@ run's spec/values.csv; a row with samples gets the worst sample, or its
 statistic where it has one."""
 
 import csv
-import math
 import re
 import sys
 import tomllib
@@ -91,21 +90,15 @@ SOURCES = {
 }
 
 
-def statistic(row, numbers):
-    kind = row.get("statistic")
-    if kind is None:
-        if "min" in row and "max" not in row:
-            return min(numbers)
-        if "max" in row and "min" not in row:
-            return max(numbers)
-        # a window: the value farthest from the window's middle
-        middle = (row["min"] + row["max"]) / 2
-        return max(numbers, key=lambda number: abs(number - middle))
-    mean = sum(numbers) / len(numbers)
-    sigma = math.sqrt(sum((number - mean) ** 2 for number in numbers) / (len(numbers) - 1)) \
-        if len(numbers) > 1 else 0.0
-    return {"mean": mean, "sigma": sigma, "3sigma": 3 * sigma,
-            "sigma/mean": sigma / mean if mean else math.inf}[kind]
+def worst(row, numbers):
+    """The worst of a corner's values against the row's bound."""
+    if "min" in row and "max" not in row:
+        return min(numbers)
+    if "max" in row and "min" not in row:
+        return max(numbers)
+    # a window: the value farthest from the window's middle
+    middle = (row["min"] + row["max"]) / 2
+    return max(numbers, key=lambda number: abs(number - middle))
 
 
 def limit_text(row):
@@ -195,12 +188,15 @@ def main(arguments):
                     cells.append("not run")
                     verdicts.append(False)
                     continue
+                # the sign-off gives a row's statistic as one value with its count
                 counts = [count for _, _, count in runs if count]
                 if counts:
                     value = runs[0][0]
                     samples = f" ({counts[0]})"
+                elif row.get("statistic"):
+                    fail(f"{row['name']} at {corner}: no statistic in the run's values")
                 else:
-                    value = statistic(row, [number for number, _, _ in runs])
+                    value = worst(row, [number for number, _, _ in runs])
                     samples = f" ({len(runs)})" if len(runs) > 1 else ""
                 sources.update(netlist for _, netlist, _ in runs)
                 cells.append(f"{value:.4g}{samples}")

@@ -9,7 +9,7 @@
 # OUT the folder for the PNG files (doc). gnuplot draws them.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root model extract.tcl]
+source [file join $root scripts waveform.tcl]
 
 proc fail {message} {
     puts stderr "plots: $message"
@@ -57,7 +57,7 @@ set terminal "set terminal pngcairo size 720,420 font 'sans,10'"
 set lines {}
 foreach corner $corners {
     set path [file join $spec swing $corner swing.dat]
-    if {[catch {extract::read_table $path 3} rows]} {fail $rows}
+    if {[catch {waveform::read_table $path 3} rows]} {fail $rows}
     set data {}
     foreach row $rows {
         lassign $row time level strobe
@@ -65,8 +65,8 @@ foreach corner $corners {
     }
     write_data [file join $work levels_$corner.dat] $data
     set points {}
-    foreach time [extract::crossings $rows 2 [extract::midlevel $rows 2] rise] {
-        lappend points [list [expr {$time * 1e6}] [extract::value_at $rows 1 $time]]
+    foreach time [waveform::crossings $rows 2 [waveform::midlevel $rows 2] rise] {
+        lappend points [list [expr {$time * 1e6}] [waveform::value_at $rows 1 $time]]
     }
     write_data [file join $work decisions_$corner.dat] $points
     set colour [dict get $colours $corner]
@@ -87,17 +87,17 @@ plot [join $lines ", \\\n     "]"
 # Trim search and pattern read at typical
 # ------------------------------------------------------------
 set path [file join $spec column typical column.dat]
-if {[catch {extract::read_table $path 5} rows]} {fail $rows}
+if {[catch {waveform::read_table $path 5} rows]} {fail $rows}
 set data {}
 foreach row $rows {
     lassign $row time level threshold strobe bit
     lappend data [list [expr {$time * 1e6}] $level $threshold]
 }
 write_data [file join $work column.dat] $data
-set half [expr {[extract::midlevel $rows 3]}]
+set half [expr {[waveform::midlevel $rows 3]}]
 set strobes {}
-foreach time [extract::crossings $rows 3 $half rise] {
-    lappend strobes [list [expr {$time * 1e6}] [extract::value_at $rows 1 $time] [extract::value_at $rows 2 $time]]
+foreach time [waveform::crossings $rows 3 $half rise] {
+    lappend strobes [list [expr {$time * 1e6}] [waveform::value_at $rows 1 $time] [waveform::value_at $rows 2 $time]]
 }
 write_data [file join $work strobes.dat] $strobes
 gnuplot "$terminal

@@ -83,11 +83,11 @@ proc comparator_rows {offset delays} {
 # ------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------
-check "missing table fails" [fails {extract::read_table [file join $work none.dat] 2}]
-check "garbled table fails" [fails {extract::read_table [file join $cases model_garbled.dat] 3}]
-check "truncated table fails" [fails {extract::read_table [file join $cases model_truncated.dat] 3}]
-check "table with nan fails" [fails {extract::read_table [file join $cases model_nan.dat] 3}]
-check "table with too few columns fails" [fails {extract::read_table [file join $cases model_garbled.dat] 4}]
+check "missing table fails" [fails {waveform::read_table [file join $work none.dat] 2}]
+check "garbled table fails" [fails {waveform::read_table [file join $cases model_garbled.dat] 3}]
+check "truncated table fails" [fails {waveform::read_table [file join $cases model_truncated.dat] 3}]
+check "table with nan fails" [fails {waveform::read_table [file join $cases model_nan.dat] 3}]
+check "table with too few columns fails" [fails {waveform::read_table [file join $cases model_garbled.dat] 4}]
 
 set log [file join $work run.log]
 write_rows $log "ngspice" {"gain_v              =  1.500000e+00" "other = 2" "gain_v = 1.75"}
