@@ -124,10 +124,10 @@ with its figure.
      - misses the CI aim
      - A short margin deck: the replica, one ridge and one valley pixel,
        the other pixels as their read-switch junctions and line loads.
-     - One margin sample: 62 to 68 s of CPU alone, 77 to 83 s on average
-       and 93 s at most inside the loaded CI run of 119448e. That whole CI
+     - One margin sample: 62 to 68 s of CPU alone, 78 to 81 s on average
+       and 99 s at most inside the loaded CI run of 9e06fc8. That whole CI
        run, with the model bench, the logic benches, the flow and the four
-       planted faults: 22.5 minutes on 8 cores, 167 CPU-minutes (README,
+       planted faults: 22.0 minutes on 8 cores, 165 CPU-minutes (README,
        section 1).
    * - R2.1
      - Selects must change at a row boundary that no port shows.

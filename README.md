@@ -31,7 +31,7 @@ The datasheet (doc/datasheet.rst) gives every row of the specification and every
 
 Two own rows from the plan's budgets stay unmet with three recorded attempts each (doc/attempts): the buffer's tracking error (2.6 to 2.8 mV against 1 mV) and the read switch at slow_cold (366 kOhm against 100 kOhm). The column reads with no error at every corner. They stand in signoff/pending, which CI prints.
 
-The whole `.ci/run` of commit 119448e took 22.5 minutes of wall time on 8 cores and 167 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes. The longest runs were the column deck (752 to 791 s of CPU a corner) and the 60 margin samples (77 to 83 s each on average, 93 s at most), measured while CI loaded all 8 cores.
+The last `.ci/run`, of commit 9e06fc8 in a clean clone, took 22.0 minutes of wall time on 8 cores and 165 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes, and gave the same figures as the run of 119448e in every row of the three configurations. The longest runs were the column deck (711 to 767 s of CPU a corner) and the 60 margin samples (78 to 81 s each on average, 99 s at most), measured while CI loaded all 8 cores.
 
 ## 2. Set-up and use
 
