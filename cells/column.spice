@@ -11,10 +11,10 @@
 * ------------------------------------------------------------
 * Per-pixel line gating
 * ------------------------------------------------------------
-* An unselected pixel keeps pre high, so its plate stays parked at vpre,
-* and never sees share or amp.
-.subckt pixel_gate vdd vss select enable pre_line_b share_line amp_line
-+ sel sel_b pre pre_b share share_b amp amp_b
+* An unselected pixel keeps pre and fb high, so its plate stays parked at
+* vpre with its OTA in unity gain, and never sees share or amp.
+.subckt pixel_gate vdd vss select enable pre_line_b share_line amp_line fb_line_b
++ sel sel_b pre pre_b share share_b amp amp_b fb fb_b
 xsel    select enable vss vss vdd vdd sel_b sky130_fd_sc_hd__nand2_1
 xseli   sel_b vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
 xpre    pre_line_b sel vss vss vdd vdd pre sky130_fd_sc_hd__nand2_1
@@ -23,14 +23,37 @@ xshare  share_line sel vss vss vdd vdd share_b sky130_fd_sc_hd__nand2_1
 xsharei share_b vss vss vdd vdd share sky130_fd_sc_hd__inv_1
 xamp    amp_line sel vss vss vdd vdd amp_b sky130_fd_sc_hd__nand2_1
 xampi   amp_b vss vss vdd vdd amp sky130_fd_sc_hd__inv_1
+xfb     fb_line_b sel vss vss vdd vdd fb sky130_fd_sc_hd__nand2_1
+xfbi    fb vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_1
 .ends pixel_gate
+
+* ------------------------------------------------------------
+* Column-line park
+* ------------------------------------------------------------
+* While no select is high, the replica's among them, the column line is
+* held at vpre, so a read never starts from a floating line.
+.subckt column_park vdd vss col vpre
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sel_rep
+xnone0  s0 s1 s2 s3     vss vss vdd vdd none0 sky130_fd_sc_hd__nor4_1
+xnone1  s4 s5 s6 s7     vss vss vdd vdd none1 sky130_fd_sc_hd__nor4_1
+xnone2  s8 s9 s10 s11   vss vss vdd vdd none2 sky130_fd_sc_hd__nor4_1
+xnone3  s12 s13 s14 s15 vss vss vdd vdd none3 sky130_fd_sc_hd__nor4_1
+xany    none0 none1 none2 none3 vss vss vdd vdd any sky130_fd_sc_hd__nand4_1
+xpark   any sel_rep vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
+xparki  park vss vss vdd vdd park_b sky130_fd_sc_hd__inv_1
+
+* minimum devices: the line only has to be held, and their leakage while
+* off stays small against the read pixel's drive
+xparkn  col park   vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xparkp  col park_b vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends column_park
 
 * ------------------------------------------------------------
 * Column core: bias, line drivers, replica, DAC, comparator
 * ------------------------------------------------------------
-.subckt column_core vdd vss iref pre share amp strobe sel_rep
+.subckt column_core vdd vss iref pre share amp fb strobe sel_rep
 + code0 code1 code2 code3 code4 code5 bit
-+ col pre_b_line share_line amp_line vbn vcn vpre vx vr
++ col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr
 
 * bias and references
 xbias vdd vss iref vbn vcn vbp vpre vx vr column_bias
@@ -39,11 +62,13 @@ xbias vdd vss iref vbn vcn vbp vpre vx vr column_bias
 xdpre   pre vss vss vdd vdd pre_b_line sky130_fd_sc_hd__inv_2
 xdshare share vss vss vdd vdd share_line sky130_fd_sc_hd__buf_4
 xdamp   amp vss vss vdd vdd amp_line sky130_fd_sc_hd__buf_4
+xdfb    fb vss vss vdd vdd fb_b_line sky130_fd_sc_hd__inv_2
 xdstb   strobe vss vss vdd vdd strobe_line sky130_fd_sc_hd__buf_2
 
 * replica, selected by the controller alone
-xgr  vdd vss sel_rep vdd pre_b_line share_line amp_line sr sbr pr pbr hr hbr ar abr pixel_gate
-xrep vdd vss col sr sbr pr pbr hr hbr ar abr vbn vcn vpre vx vr replica
+xgr  vdd vss sel_rep vdd pre_b_line share_line amp_line fb_b_line
++    sr sbr pr pbr hr hbr ar abr fr fbr pixel_gate
+xrep vdd vss col sr sbr pr pbr hr hbr ar abr fr fbr vbn vcn vpre vx vr replica
 
 * threshold DAC, code drivers sized to their tree level's 64 to 2 gates
 xdc0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_4
@@ -69,6 +94,7 @@ ccol      col        vss 90f
 cpreline  pre_b_line vss 90f
 cshline   share_line vss 90f
 campline  amp_line   vss 90f
+cfbline   fb_b_line  vss 90f
 cbiasn    vbn        vss 90f
 cbiasc    vcn        vss 90f
 cvpre     vpre       vss 90f
@@ -82,44 +108,78 @@ cvr       vr         vss 90f
 .subckt column vdd vss iref
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 
-xcore vdd vss iref pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
-+ col pre_b_line share_line amp_line vbn vcn vpre vx vr column_core
+xcore vdd vss iref pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr column_core
+
+xpark vdd vss col vpre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sr column_park
 
 * pixels
-xg0  vdd vss sel0 row_en pre_b_line share_line amp_line s0 sb0 p0 pb0 h0 hb0 a0 ab0 pixel_gate
-xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
-xg1  vdd vss sel1 row_en pre_b_line share_line amp_line s1 sb1 p1 pb1 h1 hb1 a1 ab1 pixel_gate
-xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
-xg2  vdd vss sel2 row_en pre_b_line share_line amp_line s2 sb2 p2 pb2 h2 hb2 a2 ab2 pixel_gate
-xp2  vdd vss plate2 col s2 sb2 p2 pb2 h2 hb2 a2 ab2 vbn vcn vpre vx vr o2 o2 n2 x2 sh2 pixel
-xg3  vdd vss sel3 row_en pre_b_line share_line amp_line s3 sb3 p3 pb3 h3 hb3 a3 ab3 pixel_gate
-xp3  vdd vss plate3 col s3 sb3 p3 pb3 h3 hb3 a3 ab3 vbn vcn vpre vx vr o3 o3 n3 x3 sh3 pixel
-xg4  vdd vss sel4 row_en pre_b_line share_line amp_line s4 sb4 p4 pb4 h4 hb4 a4 ab4 pixel_gate
-xp4  vdd vss plate4 col s4 sb4 p4 pb4 h4 hb4 a4 ab4 vbn vcn vpre vx vr o4 o4 n4 x4 sh4 pixel
-xg5  vdd vss sel5 row_en pre_b_line share_line amp_line s5 sb5 p5 pb5 h5 hb5 a5 ab5 pixel_gate
-xp5  vdd vss plate5 col s5 sb5 p5 pb5 h5 hb5 a5 ab5 vbn vcn vpre vx vr o5 o5 n5 x5 sh5 pixel
-xg6  vdd vss sel6 row_en pre_b_line share_line amp_line s6 sb6 p6 pb6 h6 hb6 a6 ab6 pixel_gate
-xp6  vdd vss plate6 col s6 sb6 p6 pb6 h6 hb6 a6 ab6 vbn vcn vpre vx vr o6 o6 n6 x6 sh6 pixel
-xg7  vdd vss sel7 row_en pre_b_line share_line amp_line s7 sb7 p7 pb7 h7 hb7 a7 ab7 pixel_gate
-xp7  vdd vss plate7 col s7 sb7 p7 pb7 h7 hb7 a7 ab7 vbn vcn vpre vx vr o7 o7 n7 x7 sh7 pixel
-xg8  vdd vss sel8 row_en pre_b_line share_line amp_line s8 sb8 p8 pb8 h8 hb8 a8 ab8 pixel_gate
-xp8  vdd vss plate8 col s8 sb8 p8 pb8 h8 hb8 a8 ab8 vbn vcn vpre vx vr o8 o8 n8 x8 sh8 pixel
-xg9  vdd vss sel9 row_en pre_b_line share_line amp_line s9 sb9 p9 pb9 h9 hb9 a9 ab9 pixel_gate
-xp9  vdd vss plate9 col s9 sb9 p9 pb9 h9 hb9 a9 ab9 vbn vcn vpre vx vr o9 o9 n9 x9 sh9 pixel
-xg10 vdd vss sel10 row_en pre_b_line share_line amp_line s10 sb10 p10 pb10 h10 hb10 a10 ab10 pixel_gate
-xp10 vdd vss plate10 col s10 sb10 p10 pb10 h10 hb10 a10 ab10 vbn vcn vpre vx vr o10 o10 n10 x10 sh10 pixel
-xg11 vdd vss sel11 row_en pre_b_line share_line amp_line s11 sb11 p11 pb11 h11 hb11 a11 ab11 pixel_gate
-xp11 vdd vss plate11 col s11 sb11 p11 pb11 h11 hb11 a11 ab11 vbn vcn vpre vx vr o11 o11 n11 x11 sh11 pixel
-xg12 vdd vss sel12 row_en pre_b_line share_line amp_line s12 sb12 p12 pb12 h12 hb12 a12 ab12 pixel_gate
-xp12 vdd vss plate12 col s12 sb12 p12 pb12 h12 hb12 a12 ab12 vbn vcn vpre vx vr o12 o12 n12 x12 sh12 pixel
-xg13 vdd vss sel13 row_en pre_b_line share_line amp_line s13 sb13 p13 pb13 h13 hb13 a13 ab13 pixel_gate
-xp13 vdd vss plate13 col s13 sb13 p13 pb13 h13 hb13 a13 ab13 vbn vcn vpre vx vr o13 o13 n13 x13 sh13 pixel
-xg14 vdd vss sel14 row_en pre_b_line share_line amp_line s14 sb14 p14 pb14 h14 hb14 a14 ab14 pixel_gate
-xp14 vdd vss plate14 col s14 sb14 p14 pb14 h14 hb14 a14 ab14 vbn vcn vpre vx vr o14 o14 n14 x14 sh14 pixel
-xg15 vdd vss sel15 row_en pre_b_line share_line amp_line s15 sb15 p15 pb15 h15 hb15 a15 ab15 pixel_gate
-xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 vbn vcn vpre vx vr o15 o15 n15 x15 sh15 pixel
+xg0  vdd vss sel0 row_en pre_b_line share_line amp_line fb_b_line
++    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 pixel_gate
+xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0
++    vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
+xg1  vdd vss sel1 row_en pre_b_line share_line amp_line fb_b_line
++    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 pixel_gate
+xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1
++    vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
+xg2  vdd vss sel2 row_en pre_b_line share_line amp_line fb_b_line
++    s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2 pixel_gate
+xp2  vdd vss plate2 col s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2
++    vbn vcn vpre vx vr o2 o2 n2 x2 sh2 pixel
+xg3  vdd vss sel3 row_en pre_b_line share_line amp_line fb_b_line
++    s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3 pixel_gate
+xp3  vdd vss plate3 col s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3
++    vbn vcn vpre vx vr o3 o3 n3 x3 sh3 pixel
+xg4  vdd vss sel4 row_en pre_b_line share_line amp_line fb_b_line
++    s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4 pixel_gate
+xp4  vdd vss plate4 col s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4
++    vbn vcn vpre vx vr o4 o4 n4 x4 sh4 pixel
+xg5  vdd vss sel5 row_en pre_b_line share_line amp_line fb_b_line
++    s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5 pixel_gate
+xp5  vdd vss plate5 col s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5
++    vbn vcn vpre vx vr o5 o5 n5 x5 sh5 pixel
+xg6  vdd vss sel6 row_en pre_b_line share_line amp_line fb_b_line
++    s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6 pixel_gate
+xp6  vdd vss plate6 col s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6
++    vbn vcn vpre vx vr o6 o6 n6 x6 sh6 pixel
+xg7  vdd vss sel7 row_en pre_b_line share_line amp_line fb_b_line
++    s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7 pixel_gate
+xp7  vdd vss plate7 col s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7
++    vbn vcn vpre vx vr o7 o7 n7 x7 sh7 pixel
+xg8  vdd vss sel8 row_en pre_b_line share_line amp_line fb_b_line
++    s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8 pixel_gate
+xp8  vdd vss plate8 col s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8
++    vbn vcn vpre vx vr o8 o8 n8 x8 sh8 pixel
+xg9  vdd vss sel9 row_en pre_b_line share_line amp_line fb_b_line
++    s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9 pixel_gate
+xp9  vdd vss plate9 col s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9
++    vbn vcn vpre vx vr o9 o9 n9 x9 sh9 pixel
+xg10 vdd vss sel10 row_en pre_b_line share_line amp_line fb_b_line
++    s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10 pixel_gate
+xp10 vdd vss plate10 col s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10
++    vbn vcn vpre vx vr o10 o10 n10 x10 sh10 pixel
+xg11 vdd vss sel11 row_en pre_b_line share_line amp_line fb_b_line
++    s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11 pixel_gate
+xp11 vdd vss plate11 col s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11
++    vbn vcn vpre vx vr o11 o11 n11 x11 sh11 pixel
+xg12 vdd vss sel12 row_en pre_b_line share_line amp_line fb_b_line
++    s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12 pixel_gate
+xp12 vdd vss plate12 col s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12
++    vbn vcn vpre vx vr o12 o12 n12 x12 sh12 pixel
+xg13 vdd vss sel13 row_en pre_b_line share_line amp_line fb_b_line
++    s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13 pixel_gate
+xp13 vdd vss plate13 col s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13
++    vbn vcn vpre vx vr o13 o13 n13 x13 sh13 pixel
+xg14 vdd vss sel14 row_en pre_b_line share_line amp_line fb_b_line
++    s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14 pixel_gate
+xp14 vdd vss plate14 col s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14
++    vbn vcn vpre vx vr o14 o14 n14 x14 sh14 pixel
+xg15 vdd vss sel15 row_en pre_b_line share_line amp_line fb_b_line
++    s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15 pixel_gate
+xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15
++    vbn vcn vpre vx vr o15 o15 n15 x15 sh15 pixel
 .ends column
 
 * ------------------------------------------------------------
@@ -128,16 +188,22 @@ xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 vbn vcn vpre vx vr 
 * The fourteen pixels left out keep their read-switch junctions on the
 * column line and their loads on the shared lines, as estimates.
 .subckt column_short vdd vss iref plate0 plate1 sel0 sel1
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 
-xcore vdd vss iref pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
-+ col pre_b_line share_line amp_line vbn vcn vpre vx vr column_core
+xcore vdd vss iref pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr column_core
+
+xpark vdd vss col vpre s0 s1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss sr column_park
 
 * pixels
-xg0  vdd vss sel0 row_en pre_b_line share_line amp_line s0 sb0 p0 pb0 h0 hb0 a0 ab0 pixel_gate
-xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
-xg1  vdd vss sel1 row_en pre_b_line share_line amp_line s1 sb1 p1 pb1 h1 hb1 a1 ab1 pixel_gate
-xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
+xg0  vdd vss sel0 row_en pre_b_line share_line amp_line fb_b_line
++    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 pixel_gate
+xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0
++    vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
+xg1  vdd vss sel1 row_en pre_b_line share_line amp_line fb_b_line
++    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 pixel_gate
+xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1
++    vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
 
 * read switches of the idle pixels as one wide pair, their O side near
 * 0.68 VDD; junction areas and leakage scale with the width
@@ -149,6 +215,7 @@ cidle_en    row_en     vss 35f
 cidle_pre   pre_b_line vss 35f
 cidle_share share_line vss 35f
 cidle_amp   amp_line   vss 35f
+cidle_fb    fb_b_line  vss 35f
 cidle_vbn   vbn        vss 400f
 cidle_vpre  vpre       vss 2.8p
 cidle_vx    vx         vss 140f

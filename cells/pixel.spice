@@ -8,7 +8,7 @@
 * The split exists only so that the stability testbench can break the
 * loop at O; every other user joins od and o.
 .subckt pixel vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
-+ vbn vcn vpre vx vr od o n x shield
++ fb fb_b vbn vcn vpre vx vr od o n x shield
 
 * ------------------------------------------------------------
 * OTA
@@ -50,13 +50,16 @@ xcx  x    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * feedback, one unit from O to N (bottom plate on the driven side)
 xc2  n    o     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* gain setting, six units from N to vss, so G = 1 + C1/C2 = 7
+* gain setting, seven units from N to vss, so G = 1 + C1/C2 = 8 less the
+* losses on N; wiring on N kept to a few fF, since it does not follow the
+* MIM corner
 xc1a n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1b n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1c n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1d n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1e n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1f n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1g n    vss   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ------------------------------------------------------------
 * Switches
@@ -79,24 +82,28 @@ xsrs   plate amp_b   vr    shield sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16 
 xsxp   x     pre     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsxa   x     amp     vx    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* The O-N short and the shield switch open on fb, half a clock before
+* share does, so the share switch's turn-off charge lands on P and X
+* alone and is not sampled on N.
+
 * The PMOS halves of the short and shield switches have drains on O,
 * which rises up to 0.5 V above the floating shield in amplify. Their
 * well (ow) follows the shield only while they conduct and is pulled to
-* vdd while amp is high, so no p+ junction on O is forward-biased.
+* vdd while fb is low, so no p+ junction on O is forward-biased.
 
-* O-N short, closed while amp is low
-xsfn   o     amp_b   n     vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsfp   o     amp     n     ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+* O-N short, closed while fb is high
+xsfn   o     fb      n     vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsfp   o     fb_b    n     ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
-* shield drive, closed while amp is low
-xsdn   o     amp_b   shield vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsdp   o     amp     shield ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+* shield drive, closed while fb is high
+xsdn   o     fb      shield vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsdp   o     fb_b    shield ow     sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
-* output-switch well to the shield while amp is low, to vdd while high
-xwsh   ow    amp     shield ow     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* long, so that the overlap at the amp edge, when amp_b has fallen and
-* amp has not yet risen, moves little charge from vdd into the shield
-xwdd   ow    amp_b   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+* output-switch well to the shield while fb is high, to vdd while low
+xwsh   ow    fb_b    shield ow     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* long, so that the overlap at the fb edge, when fb has fallen and fb_b
+* has not yet risen, moves little charge from vdd into the shield
+xwdd   ow    fb      vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * read, O to the column line
 xsrn   o     sel     col   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

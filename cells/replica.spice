@@ -3,10 +3,10 @@
 * ------------------------------------------------------------
 
 .subckt replica vdd vss col sel sel_b pre pre_b share share_b amp amp_b
-+ vbn vcn vpre vx vr
++ fb fb_b vbn vcn vpre vx vr
 
 xpix  vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
-+     vbn vcn vpre vx vr o o n x shield pixel
++     fb fb_b vbn vcn vpre vx vr o o n x shield pixel
 
 * finger stand-in, sized on the extracted pixel so that the replica sits
 * as far above midway at fast_hot as below it at slow_cold. The MIM
