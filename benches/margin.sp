@@ -31,8 +31,8 @@ cf1  plate1 0 0.1f
 
 * short column and the controller
 xcol vdd 0 iref plate0 plate1 sel0 sel1
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit column_short
-xctrl vdd 0 clk rst_n bit pre share amp strobe sel_rep row_en
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit column_short
+xctrl vdd 0 clk rst_n bit pre share amp fb strobe sel_rep row_en
 + code0 code1 code2 code3 code4 code5 trim_done row_start controller
 cbit bit 0 5f
 

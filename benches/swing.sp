@@ -9,9 +9,10 @@ MADCAP swing at the comparator input, phases from the bench
 * Row timing (8 MHz clock, 16 clocks a row)
 * ------------------------------------------------------------
 .param tclk=125n row={16*tclk} first={2*row} edge=1n
+.param fb_on={0.5*tclk}     fb_off={9*tclk}
 .param pre_on={1.5*tclk}    pre_off={3*tclk}
-.param share_on={3.5*tclk}  share_off={9*tclk}
-.param amp_on={9.5*tclk}    amp_off={16*tclk}
+.param share_on={3.5*tclk}  share_off={9.5*tclk}
+.param amp_on={10*tclk}     amp_off={16*tclk}
 .param strobe_on={15.5*tclk}
 
 * supply and bench current
@@ -23,10 +24,12 @@ rref iref_src iref 1k
 vpre   pre_src    0 pulse(0 {vdd} {first+pre_on}    {edge} {edge} {pre_off-pre_on-edge}     {row})
 vshare share_src  0 pulse(0 {vdd} {first+share_on}  {edge} {edge} {share_off-share_on-edge} {row})
 vamp   amp_src    0 pulse(0 {vdd} {first+amp_on}    {edge} {edge} {amp_off-amp_on-edge}     {row})
+vfb    fb_src     0 pulse(0 {vdd} {first+fb_on}     {edge} {edge} {fb_off-fb_on-edge}       {row})
 vstb   strobe_src 0 pulse(0 {vdd} {first+strobe_on} {edge} {edge} {amp_off-strobe_on-edge}  {row})
 rpre   pre_src    pre    1k
 rshare share_src  share  1k
 ramp   amp_src    amp    1k
+rfb    fb_src     fb     1k
 rstb   strobe_src strobe 1k
 
 * row selects: pixels 0 to 3, then the replica
@@ -87,7 +90,7 @@ rsel15 sel15 0 1k
 xdut vdd 0 iref
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit column
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit column
 
 * ------------------------------------------------------------
 * Levels at each decision

@@ -2,79 +2,76 @@ window.sp: OTA input window in unity gain
 * ------------------------------------------------------------
 * window.sp   OTA unity-gain window against vpre and valley
 * ------------------------------------------------------------
+.include cells/column.spice
 
 * ------------------------------------------------------------
-* Supply and bias
+* Supply and bench current
 * ------------------------------------------------------------
 vsup   vdd   0      {vdd}
 iref   vdd   irefs  1u
 rirefs irefs iref   1k
-xbias  vdd 0 iref vbn vcn vbp vpre vx vr column_bias
-
-* comparator preamplifier load on vbp, estimate
-cvbp   vbp   0      20f
 
 * ------------------------------------------------------------
-* Phase lines through 1 kOhm
+* Valley share level on the short column, share held for 10 us
 * ------------------------------------------------------------
-.param tr=2n
-vsel   sels   0 {vdd}
-vselb  selbs  0 0
+* Share runs on for 10 us, so the level at the point where fb would
+* open in a normal row (1120 ns) is compared with the settled one.
+.param tr=1n
 vpre   pres   0 pwl(0 {vdd} 375n {vdd} {375n+tr} 0)
-vpreb  prebs  0 pwl(0 0 375n 0 {375n+tr} {vdd})
 vsh    shs    0 pwl(0 0 437.5n 0 {437.5n+tr} {vdd} 10.5u {vdd} {10.5u+tr} 0)
-vshb   shbs   0 pwl(0 {vdd} 437.5n {vdd} {437.5n+tr} 0 10.5u 0 {10.5u+tr} {vdd})
-vamp   amps   0 0
-vampb  ampbs  0 {vdd}
-rsel   sels   sel   1k
-rselb  selbs  sel_b 1k
-rpre   pres   pre   1k
-rpreb  prebs  pre_b 1k
-rsh    shs    share 1k
-rshb   shbs   share_b 1k
-ramp   amps   amp   1k
-rampb  ampbs  amp_b 1k
-csel   sel    0 3f
-cselb  sel_b  0 3f
-cpre   pre    0 3f
-cpreb  pre_b  0 3f
-csh    share  0 3f
-cshb   share_b 0 3f
-camp   amp    0 3f
-campb  amp_b  0 3f
+vfb    fbs    0 {vdd}
+vlo    los    0 0
+vhi    his    0 {vdd}
+rpre   pres   pre     1k
+rsh    shs    share   1k
+rfb    fbs    fb      1k
+ramp   los    amp     1k
+rstb   los    strobe  1k
+rrep   los    sel_rep 1k
+rsel0  los    sel0    1k
+rsel1  his    sel1    1k
+ren    his    row_en  1k
+rcode0 los    code0   1k
+rcode1 los    code1   1k
+rcode2 los    code2   1k
+rcode3 los    code3   1k
+rcode4 his    code4   1k
+rcode5 his    code5   1k
+xcol   vdd 0 iref plate_ridge plate_valley sel0 sel1
++      row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit column_short
+cfr    plate_ridge  0 43f
+cfv    plate_valley 0 0.1f
+cbit   bit 0 5f
 
 * ------------------------------------------------------------
-* Pixel, plate driven for the sweep
+* Pixel of its own, plate driven for the sweep
 * ------------------------------------------------------------
+* Its lines pass a row gate cell at static levels: selected, pre and
+* share low, fb high. A separate supply carries its tail current.
 vsupd  vddd  0      {vdd}
-* static lines: selected, unity gain, plate switches open
-rhi    vdd   on     1k
-rlo    0     off    1k
-xdut   vddd 0 plate col on off off on off on off on
-+      vbn vcn vpre vx vr o o n x shield pixel
+irefw  vdd   irefws 1u
+rirefw irefws irefw 1k
+xbiasw vdd 0 irefw vbnw vcnw vbpw vprew vxw vrw column_bias
+ronw   his   onw    1k
+roffw  los   offw   1k
+xgatew vdd 0 onw onw onw offw offw offw
++      sw sbw pw pbw hw hbw aw abw fw fbw pixel_gate
+xdut   vddd 0 plate colw sw sbw pw pbw hw hbw aw abw fw fbw
++      vbnw vcnw vprew vxw vrw o o n x shield pixel
+ccolw  colw  0      50f
+xcmpw  vdd 0 vprew colw offw vbpw bitw bitbw comparator
 vp     ps    0      dc 1.2
 rp     ps    plate  1k
-ccol   col   0      50f
-
-* ------------------------------------------------------------
-* Valley share level, plate released
-* ------------------------------------------------------------
-* Share runs on for 10 us, so the level at the end of a normal share
-* (1120 ns) is compared with the settled one.
-xval   vdd 0 plate2 col2 sel sel_b pre pre_b share share_b amp amp_b
-+      vbn vcn vpre vx vr o2 o2 n2 x2 shield2 pixel
-cfing  plate2 0     0.1f
-ccol2  col2  0      50f
 
 .control
 set num_threads=1
-save v(plate) v(o) v(vpre) v(plate2) i(vsupd)
+save v(plate) v(o) v(vprew) v(xcol.vpre) v(plate_valley) i(vsupd)
 
 * valley share level and vpre
 tran 1n 10.45u 0 10n
-meas tran vpre_v find v(vpre) at=1100n
-meas tran valley_share_v find v(plate2) at=1120n
-meas tran valley_settled_v find v(plate2) at=10.45u
+meas tran vpre_v find v(xcol.vpre) at=1100n
+meas tran valley_share_v find v(plate_valley) at=1120n
+meas tran valley_settled_v find v(plate_valley) at=10.45u
 let share_residual_mv = 1000*abs(valley_share_v - valley_settled_v)
 echo "share_residual_mv = $&share_residual_mv"
 set vpre_val = "$&vpre_v"
