@@ -26,11 +26,11 @@ rx     xs    vx     1k
 rr     rs    vr     1k
 
 * ------------------------------------------------------------
-* Pixel in unity gain: selected, precharge, share and amp low
+* Pixel in unity gain: selected, fb high, precharge, share and amp low
 * ------------------------------------------------------------
 rhi    vdd   on     1k
 rlo    0     off    1k
-xdut   vdd 0 plate col on off off on off on off on
+xdut   vdd 0 plate col on off off on off on off on on off
 +      vbn vcn vpre vx vr o o n x shield pixel
 vp     ps    0      dc {0.62*vdd}
 rp     ps    plate  1k

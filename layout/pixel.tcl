@@ -110,10 +110,11 @@ proc fet_cell {kind w l nf side {ends {}} {gate_cover 100}} {
     return $name
 }
 
-# MIM unit with its top-plate contact over 40 % of the plate, which
-# takes a third off the unit's own fringe from top plate to bottom plate
+# MIM unit with its top-plate contact over 20 % of the plate, which
+# takes two fifths off the unit's own fringe from top plate to bottom
+# plate
 set unit_cap pixel_mim_unit
-device_cell $unit_cap sky130_fd_pr__cap_mim_m3_1 {w 2 l 2 ccov 40} mimcap
+device_cell $unit_cap sky130_fd_pr__cap_mim_m3_1 {w 2 l 2 ccov 20} mimcap
 
 # ------------------------------------------------------------
 # Placement with terminal bookkeeping
@@ -236,30 +237,32 @@ set row_c 28.5
 set row_d 40.0
 
 # channel tracks; nets that share a y lie apart in x
-tracks ca0 {ow 2.8 amp_b 3.4 amp 4.0 vcn 4.6 cg 5.2 vbn 5.8}
-tracks cab {mid 11.8 tail 12.4 sel 13.0 sel_b 13.6 plate 14.2 amp_b 15.4}
+tracks ca0 {ow 2.8 fb 3.4 fb_b 4.0 vcn 4.6 cg 5.2 vbn 5.8}
+tracks cab {mid 11.8 tail 12.4 sel 13.0 sel_b 13.6 plate 14.2 fb 15.4}
 tracks nb  {n 17.0}
 tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 od 22.0 plate 22.0
             vcn 22.6 cg 23.2 o 23.8 vpre 24.4 ow 24.4 vdd 25.0}
-tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel_b 33.4 amp_b 34.0 shield 34.6
+tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel_b 33.4 amp_b 34.0 fb 34.0 shield 34.6
             o 35.2 ow 35.8 pre 35.8 share 35.8 share_b 35.8}
-tracks cd  {vr 42.5 amp 43.2 x 44.0}
+tracks cd  {vr 42.5 fb_b 43.2 x 44.0}
 
 # capacitor column in the left edge strip, unit centres at a 3.6 um
-# pitch. N leaves on metal3 between units 1 and 2, which stand 1.7 um
+# pitch. N leaves on metal3 between units 2 and 3, which stand 1.7 um
 # further apart so that its pad keeps 1.2 um from the bottom plates.
 set cap_x 3.2
-set cap_units {dummy c1 c1 c1 c2 c1 c1 c1 dummy}
+set cap_units {dummy c1 c1 c1 c2 c1 c1 c1 c1 dummy}
+set cap_last [expr {[llength $cap_units] - 1}]
+set cap_below 3
+set c2_unit [lsearch $cap_units c2]
 set n_exit 17.0
 set exit_half 2.65
-for {set k 0} {$k < 9} {incr k} {
-    if {$k < 2} {
-        set cap_y($k) [expr {$n_exit - $exit_half - (1 - $k) * 3.6}]
+for {set k 0} {$k <= $cap_last} {incr k} {
+    if {$k < $cap_below} {
+        set cap_y($k) [expr {$n_exit - $exit_half - ($cap_below - 1 - $k) * 3.6}]
     } else {
-        set cap_y($k) [expr {$n_exit + $exit_half + ($k - 2) * 3.6}]
+        set cap_y($k) [expr {$n_exit + $exit_half + ($k - $cap_below) * 3.6}]
     }
 }
-set guard_x 4.31
 
 # sharing capacitor in the top edge strip
 set cx_x 16.8
@@ -290,12 +293,12 @@ ring via4 0.21
 
 # The column's own bottom-plate contacts land in the left wall, whose
 # via3 row is left out there so that the two cut arrays cannot collide.
-clear via3 0.4 [expr {$cap_y(0) - 1.6}] 1.2 [expr {$cap_y(8) + 1.6}]
+clear via3 0.4 [expr {$cap_y(0) - 1.6}] 1.2 [expr {$cap_y($cap_last) + 1.6}]
 
 # The wall's metal3 is C1's bottom plate but not C2's, so it stops
 # short of C2's MIM for the 1.34 um spacing to unrelated metal3.
 foreach layer {m3 via2} {
-    clear $layer 0 [expr {$cap_y(4) - 2.35}] $wall [expr {$cap_y(4) + 2.35}]
+    clear $layer 0 [expr {$cap_y($c2_unit) - 2.35}] $wall [expr {$cap_y($c2_unit) + 2.35}]
 }
 
 # ------------------------------------------------------------
@@ -304,41 +307,40 @@ foreach layer {m3 via2} {
 rect m4 $shield_left $shield_lo $shield_hi $shield_hi
 
 # ------------------------------------------------------------
-# Capacitor column: C1 six units and C2 between two dummies
+# Capacitor column: C1 seven units and C2 between two dummies
 # ------------------------------------------------------------
 # The column lies outside the sense plate, so no top plate faces it.
-# C1 keeps the schematic's plate order (top plate on N): its metal3
-# bottom plates run into the wall, and N on metal4 is closed in by the
-# wall, the dummies' plates and a vss guard, so it sees neither the
-# shield nor the plate. C2 faces the other way, its bottom-plate
-# contact on O just inside the plate edge.
+# C1 keeps the schematic's plate order (top plate on N) and its metal3
+# bottom plates run into the wall. C2 faces the other way, its
+# bottom-plate contact on O just inside the plate edge. N's strap on
+# metal4 has no vss guard beside it, because wiring from N to vss does
+# not follow the MIM corner and moves the gain.
 lassign $origin($unit_cap) cap_cx cap_cy
-for {set k 0} {$k < 9} {incr k} {
+for {set k 0} {$k <= $cap_last} {incr k} {
     set kind [lindex $cap_units $k]
     set orient [expr {$kind eq "c2" ? "0" : "h"}]
     box values 0 0 0 0
     getcell $unit_cap $orient child [um $cap_cx] [um $cap_cy] parent [um $cap_x] [um $cap_y($k)]
 }
 
-# dummies: top plates to the wall and the guard
-foreach k {0 8} {
-    rect m4 1.4 [expr {$cap_y($k) - 0.805}] [expr {$guard_x + 0.3}] [expr {$cap_y($k) + 0.805}]
+# dummies: top plates to the wall
+foreach k [list 0 $cap_last] {
+    rect m4 1.4 [expr {$cap_y($k) - 0.805}] [expr {$cap_x + 0.325}] [expr {$cap_y($k) + 0.805}]
 }
-rect m4 $guard_x [expr {$cap_y(0) - 0.805}] [expr {$guard_x + 0.3}] [expr {$cap_y(8) + 0.805}]
 
 # top plates of C1 and C2 joined on metal4, taken down at the gap
-# between units 1 and 2 to the N track
-rect m4 [expr {$cap_x - 0.3}] $cap_y(1) [expr {$cap_x + 0.3}] $cap_y(7)
+# between units 2 and 3 to the N track
+rect m4 $cap_x $cap_y(1) [expr {$cap_x + 0.3}] $cap_y([expr {$cap_last - 1}])
 via3 $cap_x $n_exit
 via2 $cap_x $n_exit
 lappend reach(nb,n) $cap_x
 
 # C2 bottom plate to the o track
-set o_exit [expr {$cap_y(4) - 0.8}]
+set o_exit [expr {$cap_y($c2_unit) - 0.8}]
 via2 5.6 $o_exit
 vline m2 5.6 $track(cbc,o) $o_exit 0.3
 lappend reach(cbc,o) 5.6
-clear m4 [expr {$cap_x + 1.76}] [expr {$cap_y(4) - 1.54}] [expr {$cap_x + 3.04}] [expr {$cap_y(4) + 1.54}]
+clear m4 [expr {$cap_x + 1.76}] [expr {$cap_y($c2_unit) - 1.54}] [expr {$cap_x + 3.04}] [expr {$cap_y($c2_unit) + 1.54}]
 
 # ------------------------------------------------------------
 # Sharing capacitor above the plate edge
@@ -427,8 +429,8 @@ fet xsfn n 1   0.15 1 6.8 15.4  s {n s}
 fet xsfp p 1.5 0.15 1 9.1 15.65 s {s n}
 sd   xsfn 0 nb n
 sd   xsfp 1 nb n
-gate xsfn 0 ca0 amp_b
-gate xsfp 0 ca0 amp
+gate xsfn 0 ca0 fb
+gate xsfp 0 ca0 fb_b
 
 set o_pick 15.2
 pick xsfn 1 $o_pick
@@ -443,17 +445,6 @@ lappend reach(cbc,o) 8.0
 tap n 7.8 14.3 8.4 16.5
 stub ca0 ow 8.1 14.3
 rect nwell 7.6 13.9 9.75 16.9
-
-# vss roof over the N track, in pieces between the risers that cross
-# it, kept 1.2 um from the MIM bottom plates and tied to the tap spine
-set n_track $track(nb,n)
-foreach {x1 x2} {5.65 7.53 8.47 12.83 13.77 19.3} {
-    rect m3 $x1 [expr {$n_track - 1.0}] $x2 [expr {$n_track + 1.0}]
-}
-set roof_tie [expr {$n_track + 0.8}]
-via1 11.2 $roof_tie
-rect m2 7.2 [expr {$roof_tie - 0.15}] 14.1 [expr {$roof_tie + 0.15}]
-foreach x {7.2 8.8 11.2 14.1} {via2 $x $roof_tie}
 
 # ------------------------------------------------------------
 # Plate switches beside the OTA, around the plate riser
@@ -518,7 +509,7 @@ rect m1 27.9 1.4 28.6 2.0
 # Row B: shield and read NMOS, gates below
 fet xsdn n 1 0.15 1 33.0 $row_b s
 fet xsrn n 2 0.15 1 35.0 $row_b s
-finger xsdn cbc o shield cab amp_b
+finger xsdn cbc o shield cab fb
 finger xsrn cbc o col    cab sel
 
 # Row C: PMOS on vdd, gates above
@@ -529,7 +520,7 @@ fet xwdd   p 0.42 1    1 45.0 $row_c n
 finger xsrpa cbc o     col  ccd sel_b
 finger xsrpb cbc o     col  ccd sel_b
 finger xcgp  cbc vcn   cg   ccd sel_b
-finger xwdd  cbc ow    vdd  ccd amp_b
+finger xwdd  cbc ow    vdd  ccd fb
 
 tap n 27.2 28.2 35.5 28.8
 foreach x {27.6 31.0 35.0} {stub cbc vdd $x 28.5}
@@ -541,8 +532,8 @@ rect nwell 10.2 25.7 46.2 31.4
 # Row D: PMOS in the switched well ow
 fet xsdp p 1.5  0.15 1 39.8 $row_d n
 fet xwsh p 0.42 0.15 1 41.8 $row_d n
-finger xsdp ccd o     shield cd amp
-finger xwsh ccd ow    shield cd amp
+finger xsdp ccd o     shield cd fb_b
+finger xwsh ccd ow    shield cd fb_b
 
 tap n 43.0 38.5 43.6 41.5
 stub ccd ow 43.3 38.5
@@ -556,8 +547,8 @@ riser cg     26.8 {ca0 cbc}
 riser vcn    27.5 {ca0 cbc}
 riser ow     45.7 {ca0 cbc ccd}
 riser sel_b  46.4 {cab ccd}
-riser amp_b  47.1 {ca0 cab ccd}
-riser amp    47.8 {ca0 ccd cd}
+riser fb     47.1 {ca0 cab ccd}
+riser fb_b   47.8 {ca0 cd}
 
 # ------------------------------------------------------------
 # Shield drops
@@ -602,7 +593,7 @@ pin shield m4 40.0 45.0
 pin vss    m1 25.4 0.2
 foreach {net channel} {
     vdd cbc  col cbc  sel cab  sel_b cab  pre ccd  pre_b ccd  share ccd  share_b ccd
-    amp ca0  amp_b cab  vbn ca0  vcn ca0  vpre cbc  vr cd
+    amp ccd  amp_b ccd  fb ca0  fb_b ca0  vbn ca0  vcn ca0  vpre cbc  vr cd
     od cbc  o cbc  n nb  x cd
     tail cab  d1 cbc  mid cab  ow cbc  cg ca0
 } {
