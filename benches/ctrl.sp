@@ -49,12 +49,14 @@ MADCAP controller through d_cosim with a scripted column
 .subckt column vdd vss iref
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 
 * Gate and wire loads of the real column
 cload_pre      pre      vss 60f
 cload_share    share    vss 60f
 cload_amp      amp      vss 60f
+* 90 fF of wire and 17 pixel-gate nand2 inputs of 2.3 fF
+cload_fb       fb       vss 130f
 cload_row_en   row_en   vss 60f
 cload_strobe   strobe   vss 20f
 cload_sel_rep  sel_rep  vss 10f
@@ -115,7 +117,7 @@ crow_start row_start 0 10f
 * Analysis
 * ------------------------------------------------------------
 .save v(rst_n) v(trim_done) v(row_start)
-+ v(xdut.pre) v(xdut.share) v(xdut.amp) v(xdut.strobe) v(xdut.row_en) v(xdut.sel_rep)
++ v(xdut.pre) v(xdut.share) v(xdut.amp) v(xdut.fb) v(xdut.strobe) v(xdut.row_en) v(xdut.sel_rep)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
 .tran 0.1n {tstop} 0 5n
 
@@ -128,6 +130,7 @@ crow_start row_start 0 10f
 .meas tran code_bit4    FIND v(xdut.code4) AT={tcode1}
 .meas tran code_bit5    FIND v(xdut.code5) AT={tcode1}
 .meas tran row_en_trim  MAX v(xdut.row_en) FROM=0 TO={tk(decide1+79)}
+.meas tran fb_bias      MAX v(xdut.fb) FROM=0 TO={tk(decide1-16)}
 .meas tran sel_rep_read MAX v(xdut.sel_rep) FROM={tcode1} TO={reset2}
 
 * Row timing in row 2 after the trim
@@ -139,10 +142,20 @@ crow_start row_start 0 10f
 +                       TARG v(xdut.share) VAL={vdd/2}  FALL=1 TD={trow2+10n}
 .meas tran amp_t        TRIG v(xdut.amp) VAL={vdd/2}    RISE=1 TD={trow2+10n}
 +                       TARG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
+.meas tran fb_t         TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2+10n}
++                       TARG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
+.meas tran fb_pre_t     TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2+10n}
++                       TARG v(xdut.pre) VAL={vdd/2}    RISE=1 TD={trow2+10n}
+.meas tran share_fb_t   TRIG v(xdut.share) VAL={vdd/2}  RISE=1 TD={trow2+10n}
++                       TARG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
+.meas tran fb_share_t   TRIG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
++                       TARG v(xdut.share) VAL={vdd/2}  FALL=1 TD={trow2+10n}
 .meas tran pre_share_t  TRIG v(xdut.pre) VAL={vdd/2}    FALL=1 TD={trow2+10n}
 +                       TARG v(xdut.share) VAL={vdd/2}  RISE=1 TD={trow2+10n}
 .meas tran share_amp_t  TRIG v(xdut.share) VAL={vdd/2}  FALL=1 TD={trow2+10n}
 +                       TARG v(xdut.amp) VAL={vdd/2}    RISE=1 TD={trow2+10n}
+.meas tran amp_fb_t     TRIG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
++                       TARG v(xdut.fb) VAL={vdd/2}     RISE=2 TD={trow2+10n}
 .meas tran amp_pre_t    TRIG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
 +                       TARG v(xdut.pre) VAL={vdd/2}    RISE=2 TD={trow2+10n}
 .meas tran strobe_t     TRIG v(xdut.strobe) VAL={vdd/2} RISE=1 TD={trow2+10n}
@@ -171,12 +184,18 @@ crow_start row_start 0 10f
 .meas tran pre_ns           param='pre_t*1e9'
 .meas tran share_ns         param='share_t*1e9'
 .meas tran amp_ns           param='amp_t*1e9'
+.meas tran fb_ns            param='fb_t*1e9'
+.meas tran gap_amp_fb_ns    param='amp_fb_t*1e9'
+.meas tran gap_fb_pre_ns    param='fb_pre_t*1e9'
+.meas tran gap_share_fb_ns  param='share_fb_t*1e9'
+.meas tran gap_fb_share_ns  param='fb_share_t*1e9'
 .meas tran gap_pre_share_ns param='pre_share_t*1e9'
 .meas tran gap_share_amp_ns param='share_amp_t*1e9'
 .meas tran gap_amp_pre_ns   param='amp_pre_t*1e9'
 .meas tran strobe_lead_ns   param='strobe_t*1e9'
 .meas tran row_en_off_ns    param='row_en_off_t*1e9'
 .meas tran row_en_trim_mv   param='row_en_trim*1e3'
+.meas tran fb_bias_mv       param='fb_bias*1e3'
 .meas tran sel_rep_read_mv  param='sel_rep_read*1e3'
 .meas tran row_en_reset_mv  param='row_en_max*1e3'
 .meas tran dr10_ok          param='(share_reset > vdd/2)*(row_en_reset > vdd/2)*(row_en_max < 0.1*vdd)*(abs(code_after_reset - code) < 0.5)'

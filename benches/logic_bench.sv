@@ -69,8 +69,9 @@ module logic_bench;
       2:       return "sel_rep";
       3:       return "strobe";
       4:       return "amp";
-      5:       return "share";
-      6:       return "pre";
+      5:       return "fb";
+      6:       return "share";
+      7:       return "pre";
       default: return "row_start";
     endcase
   endfunction
@@ -122,7 +123,7 @@ module logic_bench;
   // sampled once in the high half and once in the low half of it.
   task automatic check_clock(input int number, input bit late);
     int          slot, row;
-    logic [7:0]  expected, actual;
+    logic [8:0]  expected, actual;
     logic [5:0]  code_expected;
     int          active_expected;
 
@@ -133,10 +134,11 @@ module logic_bench;
     end else begin
       slot = (number - FIRST_ROW) % ROW_CLOCKS;
       row  = (number - FIRST_ROW) / ROW_CLOCKS;
-      expected[7] = (slot == 0);
-      expected[6] = late ? (slot >= 1 && slot <= 2) : (slot == 2);
-      expected[5] = late ? (slot >= 3 && slot <= 8) : (slot >= 4 && slot <= 8);
-      expected[4] = late ? (slot >= 9) : (slot >= 10);
+      expected[8] = (slot == 0);
+      expected[7] = late ? (slot >= 1 && slot <= 2) : (slot == 2);
+      expected[6] = late ? (slot >= 3 && slot <= 8) : (slot >= 4 && slot <= 9);
+      expected[5] = late ? (slot <= 8) : (slot >= 1 && slot <= 8);
+      expected[4] = (slot >= 10);
       expected[3] = (slot == 15);
       expected[2] = (row < TRIM_READS);
       expected[1] = (row >= TRIM_READS);
@@ -155,8 +157,8 @@ module logic_bench;
         check(1'b0, $sformatf("%s: no replica level seen by clock %0d", run_name, number));
     end
 
-    actual = {row_start, pre, share, amp, strobe, sel_rep, trim_done, row_en};
-    for (int index = 7; index >= 0; index--)
+    actual = {row_start, pre, share, fb, amp, strobe, sel_rep, trim_done, row_en};
+    for (int index = 8; index >= 0; index--)
       check(actual[index] === expected[index],
             $sformatf("%s: clock %0d %s half, %s is %b, expected %b", run_name, number,
                       late ? "low" : "high", line_name(index), actual[index], expected[index]));
@@ -180,11 +182,18 @@ module logic_bench;
   // ------------------------------------------------------------
   // Edge placement
   // ------------------------------------------------------------
+  // Each phase edge is checked against its own clock edge and against
+  // the phase edge before it in the row.
   real clock_rise_time = 0.0;
   real clock_fall_time = 0.0;
+  real fb_rise_time    = -1.0;
   real pre_fall_time   = -1.0;
+  real share_rise_time = -1.0;
+  real fb_fall_time    = -1.0;
   real share_fall_time = -1.0;
+  real amp_rise_time   = -1.0;
   real amp_fall_time   = -1.0;
+  real phase_edge_time = -1.0;
 
   always @(posedge clk) clock_rise_time = $realtime;
   always @(negedge clk) clock_fall_time = $realtime;
@@ -206,9 +215,26 @@ module logic_bench;
                       $realtime - from_time, expected));
   endtask
 
+  // No two phase edges, of one line or of two, come closer than half
+  // a clock.
+  always @(pre or share or fb or amp) if (watching) begin
+    if (phase_edge_time >= 0.0)
+      check($realtime - phase_edge_time > HALF - TOLERANCE,
+            $sformatf("%s: phase edges %0.3f ns apart", run_name,
+                      $realtime - phase_edge_time));
+    phase_edge_time = $realtime;
+  end
+
+  always @(posedge fb) if (watching) begin
+    on_falling_edge("fb rises");
+    gap(amp_fall_time, HALF, "amp to fb");
+    fb_rise_time = $realtime;
+  end
+
   always @(posedge pre) if (watching) begin
     on_falling_edge("pre rises");
     gap(amp_fall_time, 1.5 * PERIOD, "row boundary to pre");
+    gap(fb_rise_time, PERIOD, "fb to pre");
   end
 
   always @(negedge pre) if (watching) begin
@@ -219,20 +245,30 @@ module logic_bench;
   always @(posedge share) if (watching) begin
     on_falling_edge("share rises");
     gap(pre_fall_time, HALF, "pre to share");
+    share_rise_time = $realtime;
+  end
+
+  always @(negedge fb) if (watching) begin
+    on_rising_edge("fb falls");
+    gap(share_rise_time, 5.5 * PERIOD, "share rise to fb fall");
+    fb_fall_time = $realtime;
   end
 
   always @(negedge share) if (watching) begin
-    on_rising_edge("share falls");
+    on_falling_edge("share falls");
+    gap(fb_fall_time, HALF, "fb to share");
     share_fall_time = $realtime;
   end
 
   always @(posedge amp) if (watching) begin
-    on_falling_edge("amp rises");
+    on_rising_edge("amp rises");
     gap(share_fall_time, HALF, "share to amp");
+    amp_rise_time = $realtime;
   end
 
   always @(negedge amp) if (watching) begin
     on_rising_edge("amp falls");
+    gap(amp_rise_time, 6.0 * PERIOD, "amp width");
     amp_fall_time = $realtime;
   end
 
@@ -281,11 +317,11 @@ module logic_bench;
   // Reset and trim
   // ------------------------------------------------------------
   task automatic check_reset_outputs(input string what);
-    logic [13:0] outputs;
-    outputs = {pre, share, amp, strobe, sel_rep, row_en, code, trim_done, row_start};
-    for (int index = 0; index < 14; index++)
+    logic [14:0] outputs;
+    outputs = {pre, share, amp, fb, strobe, sel_rep, row_en, code, trim_done, row_start};
+    for (int index = 0; index < 15; index++)
       check(outputs[index] === 1'b0,
-            $sformatf("%s: output bit %0d of {pre..row_start} is %b in reset", what, 13 - index,
+            $sformatf("%s: output bit %0d of {pre..row_start} is %b in reset", what, 14 - index,
                       outputs[index]));
     check(model.active == NONE,
           $sformatf("%s: column selects %0d in reset", what, model.active));
@@ -307,9 +343,14 @@ module logic_bench;
   task automatic release_reset();
     @(posedge clk);
     #(RESET_DELAY);
+    fb_rise_time    = -1.0;
     pre_fall_time   = -1.0;
+    share_rise_time = -1.0;
+    fb_fall_time    = -1.0;
     share_fall_time = -1.0;
+    amp_rise_time   = -1.0;
     amp_fall_time   = -1.0;
+    phase_edge_time = -1.0;
     edge_number     = 0;
     watching        = 1'b1;
     rst_n           = 1'b1;

@@ -13,7 +13,7 @@ module logic_reset;
   localparam real QUARTER      = PERIOD / 4.0;
   localparam int  RUN_CLOCKS   = 150;
   localparam int  RESET_CLOCKS = 3;
-  localparam int  OUTPUTS      = 14;
+  localparam int  OUTPUTS      = 15;
   localparam int  REPORT_LIMIT = 40;
 
   // ------------------------------------------------------------
@@ -31,7 +31,7 @@ module logic_reset;
 
   task automatic count_unknowns(input string what);
     logic [OUTPUTS-1:0] outputs;
-    outputs = {pre, share, amp, strobe, sel_rep, row_en, code, trim_done, row_start};
+    outputs = {pre, share, amp, fb, strobe, sel_rep, row_en, code, trim_done, row_start};
     samples++;
     for (int index = 0; index < OUTPUTS; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin

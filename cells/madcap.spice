@@ -10,10 +10,10 @@
 xcolumn vdd vss iref
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate7 plate8 plate9 plate10 plate11 plate12 plate13 plate14 plate15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ row_en pre share amp strobe sel_rep code0 code1 code2 code3 code4 code5 bit
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 + column
 
-xctrl vdd vss clk rst_n bit pre share amp strobe sel_rep row_en
+xctrl vdd vss clk rst_n bit pre share amp fb strobe sel_rep row_en
 + code0 code1 code2 code3 code4 code5 trim_done row_start controller
 
 .ends madcap
@@ -21,7 +21,7 @@ xctrl vdd vss clk rst_n bit pre share amp strobe sel_rep row_en
 * ------------------------------------------------------------
 * Controller with its input buffers and line drivers
 * ------------------------------------------------------------
-.subckt controller vdd vss clk rst_n bit pre share amp strobe sel_rep row_en
+.subckt controller vdd vss clk rst_n bit pre share amp fb strobe sel_rep row_en
 + code0 code1 code2 code3 code4 code5 trim_done row_start
 
 * ------------------------------------------------------------
@@ -42,14 +42,14 @@ ainputs [clk rst_n_in bit_in] [clk_d rst_n_d bit_d] madcap_adc
 * ------------------------------------------------------------
 * The bracket order follows the output vector of column_ctrl_cosim.
 actrl [clk_d rst_n_d bit_d]
-+ [pre_d share_d amp_d strobe_d sel_rep_d row_en_d code5_d
++ [pre_d share_d amp_d fb_d strobe_d sel_rep_d row_en_d code5_d
 +  code4_d code3_d code2_d code1_d code0_d trim_done_d row_start_d]
 + madcap_ctrl
 
 aoutputs
-+ [pre_d share_d amp_d strobe_d sel_rep_d row_en_d code5_d
++ [pre_d share_d amp_d fb_d strobe_d sel_rep_d row_en_d code5_d
 +  code4_d code3_d code2_d code1_d code0_d trim_done_d row_start_d]
-+ [pre_a share_a amp_a strobe_a sel_rep_a row_en_a code5_a
++ [pre_a share_a amp_a fb_a strobe_a sel_rep_a row_en_a code5_a
 +  code4_a code3_a code2_a code1_a code0_a trim_done_a row_start_a]
 + madcap_dac
 
@@ -59,6 +59,7 @@ aoutputs
 xdrv_pre       pre_a       vss vss vdd vdd pre       sky130_fd_sc_hd__buf_4
 xdrv_share     share_a     vss vss vdd vdd share     sky130_fd_sc_hd__buf_4
 xdrv_amp       amp_a       vss vss vdd vdd amp       sky130_fd_sc_hd__buf_4
+xdrv_fb        fb_a        vss vss vdd vdd fb        sky130_fd_sc_hd__buf_4
 xdrv_row_en    row_en_a    vss vss vdd vdd row_en    sky130_fd_sc_hd__buf_4
 xdrv_strobe    strobe_a    vss vss vdd vdd strobe    sky130_fd_sc_hd__buf_2
 xdrv_sel_rep   sel_rep_a   vss vss vdd vdd sel_rep   sky130_fd_sc_hd__buf_2

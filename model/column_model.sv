@@ -7,6 +7,7 @@ module column_model (
     input  logic        pre,
     input  logic        share,
     input  logic        amp,
+    input  logic        fb,
     input  logic        strobe,
     input  logic        sel_rep,
     input  logic        row_en,
@@ -53,6 +54,8 @@ module column_model (
   real start_v;
   real target_v;
   real phase_start_ns;
+  real sampled_v;
+  logic sampled;
   real column_v;
   real threshold_v;
   int  active;
@@ -66,6 +69,8 @@ module column_model (
     dac_codes      = '{0, 16, 32, 48, 63};
     column_v       = 0.0;
     threshold_v    = 0.0;
+    sampled        = 1'b0;
+    sampled_v      = 0.0;
     for (int i = 0; i < 16; i++) finger_ff[i] = 0.1;
     for (int i = 0; i <= 16; i++) begin
       offset_v[i] = 0.0;
@@ -199,14 +204,22 @@ module column_model (
     phase_start_ns = $realtime;
   end
 
+  // fb opens half a clock before share ends and holds the level of P
+  // on N. The gain step starts from that level, since the buffer left O
+  // at P when fb opened.
+  always @(negedge fb) if (active != NONE && share) begin
+    sampled_v = settled_v(start_v, target_v, $realtime - phase_start_ns, tau_share_ns);
+    sampled   = 1'b1;
+  end
+
   always @(negedge share) if (active != NONE)
     plate_v[active] = settled_v(start_v, target_v, $realtime - phase_start_ns, tau_share_ns);
 
-  // The buffer leaves O at P, so the gain step starts from the share level.
   always @(posedge amp) if (active != NONE) begin
-    start_v        = plate_v[active];
+    start_v        = sampled ? sampled_v : plate_v[active];
     target_v       = biased() ? amplified_level_v(active, start_v) : 0.0;
     phase_start_ns = $realtime;
+    sampled        = 1'b0;
   end
 
   always @(negedge amp) if (active != NONE) begin

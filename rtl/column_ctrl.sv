@@ -10,6 +10,7 @@ module column_ctrl (
     output logic       pre,
     output logic       share,
     output logic       amp,
+    output logic       fb,
     output logic       strobe,
     output logic       sel_rep,
     output logic       row_en,
@@ -24,7 +25,8 @@ module column_ctrl (
   localparam logic [3:0] SLOT_BOUNDARY    = 4'd0;
   localparam logic [3:0] SLOT_PRE_FIRST   = 4'd1;
   localparam logic [3:0] SLOT_SHARE_FIRST = 4'd3;
-  localparam logic [3:0] SLOT_AMP_FIRST   = 4'd9;
+  localparam logic [3:0] SLOT_FB_OPEN     = 4'd9;
+  localparam logic [3:0] SLOT_AMP_FIRST   = 4'd10;
   localparam logic [3:0] SLOT_LAST        = 4'd15;
 
   // Bit 0 is sel_rep and bit 1 is trim_done, so both leave a flop directly.
@@ -44,7 +46,8 @@ module column_ctrl (
 
   logic       pre_window,   pre_delayed;
   logic       share_window, share_delayed;
-  logic       amp_window,   amp_delayed;
+  logic       fb_window,    fb_delayed;
+  logic       amp_window;
 
   // ------------------------------------------------------------
   // Reset synchroniser
@@ -116,6 +119,7 @@ module column_ctrl (
       row_start    <= 1'b0;
       pre_window   <= 1'b0;
       share_window <= 1'b0;
+      fb_window    <= 1'b0;
       amp_window   <= 1'b0;
       strobe       <= 1'b0;
     end else begin
@@ -123,7 +127,8 @@ module column_ctrl (
       pre_window   <= rows_on && (slot_next >= SLOT_PRE_FIRST)
                               && (slot_next <  SLOT_SHARE_FIRST);
       share_window <= rows_on && (slot_next >= SLOT_SHARE_FIRST)
-                              && (slot_next <  SLOT_AMP_FIRST);
+                              && (slot_next <  SLOT_FB_OPEN);
+      fb_window    <= rows_on && (slot_next <  SLOT_FB_OPEN);
       amp_window   <= rows_on && (slot_next >= SLOT_AMP_FIRST);
       strobe       <= rows_on && (slot_next == SLOT_LAST);
     end
@@ -132,20 +137,23 @@ module column_ctrl (
   // ------------------------------------------------------------
   // Delayed copies, falling edge
   // ------------------------------------------------------------
-  // A phase line is the AND of its window and the window's copy taken
-  // half a clock later. It therefore rises on a falling edge and falls
-  // on a rising edge, which keeps neighbouring phases 62.5 ns apart.
-  // row_en follows trim_done the same way, after sel_rep has fallen.
+  // pre and fb are the AND of a window and its copy taken half a clock
+  // later, so they rise on a falling edge and fall on a rising edge.
+  // share is the copy alone and falls on the falling edge in slot 9,
+  // between fb and amp, and amp is its window alone and rises on the
+  // edge that starts slot 10. Every line is a flop or an AND of two
+  // flops whose edges never meet, so none can glitch. row_en follows
+  // trim_done half a clock late, after sel_rep has fallen.
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
       pre_delayed   <= 1'b0;
       share_delayed <= 1'b0;
-      amp_delayed   <= 1'b0;
+      fb_delayed    <= 1'b0;
       row_en        <= 1'b0;
     end else begin
       pre_delayed   <= pre_window;
       share_delayed <= share_window;
-      amp_delayed   <= amp_window;
+      fb_delayed    <= fb_window;
       row_en        <= trim_done;
     end
   end
@@ -153,9 +161,10 @@ module column_ctrl (
   // ------------------------------------------------------------
   // Outputs
   // ------------------------------------------------------------
-  assign pre       = pre_window   & pre_delayed;
-  assign share     = share_window & share_delayed;
-  assign amp       = amp_window   & amp_delayed;
+  assign pre       = pre_window & pre_delayed;
+  assign share     = share_delayed;
+  assign fb        = fb_window  & fb_delayed;
+  assign amp       = amp_window;
   assign sel_rep   = state[0];
   assign trim_done = state[1];
 

@@ -7,16 +7,17 @@
 // instance names the lines in the order of these concatenations.
 module column_ctrl_cosim (
     input  logic [2:0]  in,
-    output logic [13:0] out
+    output logic [14:0] out
 );
 
   column_ctrl control (
       .clk       (in[2]),
       .rst_n     (in[1]),
       .comp_bit  (in[0]),
-      .pre       (out[13]),
-      .share     (out[12]),
-      .amp       (out[11]),
+      .pre       (out[14]),
+      .share     (out[13]),
+      .amp       (out[12]),
+      .fb        (out[11]),
       .strobe    (out[10]),
       .sel_rep   (out[9]),
       .row_en    (out[8]),

@@ -14,7 +14,7 @@ module ctrl_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       comp_bit = 1'b0;
-  logic       pre, share, amp, strobe, sel_rep, row_en, trim_done, row_start;
+  logic       pre, share, amp, fb, strobe, sel_rep, row_en, trim_done, row_start;
   logic [5:0] code;
 
   int passed = 0;
@@ -25,10 +25,12 @@ module ctrl_tb;
   int  trim_codes[$];
   bit  read_noise = 1'b0;
 
-  real pre_rise, pre_fall, share_rise, share_fall, amp_rise, amp_fall;
+  real pre_rise, pre_fall, share_rise, share_fall, amp_rise, amp_fall, fb_rise, fb_fall;
   real strobe_rise, strobe_fall, row_start_rise, row_start_last;
   int  overlaps = 0;
   int  off_edge = 0;
+  int  close_edges = 0;
+  real last_phase_edge = -1.0;
   int  unknowns = 0;
   bit  watch_row_en = 1'b0;
   int  row_en_during_trim = 0;
@@ -36,7 +38,7 @@ module ctrl_tb;
 
   column_ctrl dut (
       .clk, .rst_n, .comp_bit,
-      .pre, .share, .amp, .strobe, .sel_rep, .row_en,
+      .pre, .share, .amp, .fb, .strobe, .sel_rep, .row_en,
       .code, .trim_done, .row_start
   );
 
@@ -68,6 +70,8 @@ module ctrl_tb;
   always @(negedge share)     share_fall     = $realtime;
   always @(posedge amp)       amp_rise       = $realtime;
   always @(negedge amp)       amp_fall       = $realtime;
+  always @(posedge fb)        fb_rise        = $realtime;
+  always @(negedge fb)        fb_fall        = $realtime;
   always @(posedge strobe)    strobe_rise    = $realtime;
   always @(negedge strobe)    strobe_fall    = $realtime;
   always @(posedge row_start) begin
@@ -75,13 +79,23 @@ module ctrl_tb;
     row_start_rise = $realtime;
   end
 
-  // Phase lines must rise while clk is low and fall while it is high.
-  always @(posedge pre or posedge share or posedge amp) if (clk)  off_edge++;
-  always @(negedge pre or negedge share or negedge amp) if (!clk && rst_n) off_edge++;
+  // pre, fb and share rise on a falling clock edge, and share falls on
+  // one; pre and fb fall on a rising edge, and amp moves only on one.
+  always @(posedge pre or posedge share or posedge fb) if (clk) off_edge++;
+  always @(negedge share) if (clk && rst_n) off_edge++;
+  always @(negedge pre or negedge fb or amp) if (!clk && rst_n) off_edge++;
 
-  always @(pre or share or amp) begin
+  // fb with amp closes the short across the gain stage, and pre, share
+  // and amp exclude each other.
+  always @(pre or share or amp or fb) begin
     #0;
-    if (pre + share + amp > 1) overlaps++;
+    if (pre + share + amp > 1 || (fb && amp)) overlaps++;
+  end
+
+  // Neighbouring phase edges at least half a clock apart
+  always @(pre or share or amp or fb) if (rst_n) begin
+    if (last_phase_edge >= 0.0 && $realtime - last_phase_edge < HALF - 0.01) close_edges++;
+    last_phase_edge = $realtime;
   end
 
   always @(sel_rep or row_en) begin
@@ -94,7 +108,7 @@ module ctrl_tb;
   // Icarus 13 reads $isunknown of a concatenation as 1 even when every
   // bit is known, so an XOR reduction is compared with x instead.
   always @(negedge clk) begin
-    if ((^{pre, share, amp, strobe, sel_rep, row_en, code, trim_done, row_start}) === 1'bx)
+    if ((^{pre, share, amp, fb, strobe, sel_rep, row_en, code, trim_done, row_start}) === 1'bx)
       unknowns++;
   end
 
@@ -128,7 +142,7 @@ module ctrl_tb;
     #(30.0);
     rst_n = 1'b0;
     #(PERIOD);
-    check({pre, share, amp, strobe, sel_rep, row_en, code, trim_done, row_start} == '0,
+    check({pre, share, amp, fb, strobe, sel_rep, row_en, code, trim_done, row_start} == '0,
           "outputs low and known in reset");
     rising_edges = 0;
     trim_codes.delete();
@@ -175,7 +189,7 @@ module ctrl_tb;
   initial begin
     // Power-up reset
     #(200.0);
-    check({pre, share, amp, strobe, sel_rep, row_en, code, trim_done, row_start} == '0,
+    check({pre, share, amp, fb, strobe, sel_rep, row_en, code, trim_done, row_start} == '0,
           "outputs low and known at power-up reset");
 
     // SAR against several replica levels
@@ -204,12 +218,22 @@ module ctrl_tb;
           $sformatf("row_start period %0.1f ns", row_start_rise - row_start_last));
     check(near(pre_fall - pre_rise, 1.5 * PERIOD),
           $sformatf("pre width %0.1f ns", pre_fall - pre_rise));
-    check(near(share_fall - share_rise, 5.5 * PERIOD),
+    check(near(share_fall - share_rise, 6.0 * PERIOD),
           $sformatf("share width %0.1f ns", share_fall - share_rise));
-    check(near(amp_fall - amp_rise, 6.5 * PERIOD),
+    check(near(amp_fall - amp_rise, 6.0 * PERIOD),
           $sformatf("amp width %0.1f ns", amp_fall - amp_rise));
+    check(near(fb_fall - fb_rise, 8.5 * PERIOD),
+          $sformatf("fb width %0.1f ns", fb_fall - fb_rise));
+    check(near(fb_rise - row_start_last, HALF),
+          $sformatf("boundary to fb %0.1f ns", fb_rise - row_start_last));
+    check(near(pre_rise - fb_rise, PERIOD),
+          $sformatf("fb to pre gap %0.1f ns", pre_rise - fb_rise));
     check(near(share_rise - pre_fall, HALF),
           $sformatf("pre to share gap %0.1f ns", share_rise - pre_fall));
+    check(near(fb_fall - row_start_last, 9.0 * PERIOD),
+          $sformatf("boundary to fb fall %0.1f ns", fb_fall - row_start_last));
+    check(near(share_fall - fb_fall, HALF),
+          $sformatf("fb to share gap %0.1f ns", share_fall - fb_fall));
     check(near(amp_rise - share_fall, HALF),
           $sformatf("share to amp gap %0.1f ns", amp_rise - share_fall));
     check(near(pre_rise - row_start_last, 1.5 * PERIOD),
@@ -234,7 +258,7 @@ module ctrl_tb;
     rst_n = 1'b0;
     #(0.001);
     check(!row_en, "row_en falls with rst_n");
-    check(!share && !pre && !amp && !strobe, "phases off with rst_n");
+    check(!share && !pre && !amp && !fb && !strobe, "phases off with rst_n");
     #(1.5 * PERIOD);
     rising_edges = 0;
     trim_codes.delete();
@@ -244,6 +268,7 @@ module ctrl_tb;
     // Whole-run monitors
     check(overlaps == 0, $sformatf("%0d phase overlaps", overlaps));
     check(off_edge == 0, $sformatf("%0d phase edges on the wrong clock edge", off_edge));
+    check(close_edges == 0, $sformatf("%0d phase edges closer than half a clock", close_edges));
     check(select_clash == 0, $sformatf("%0d times sel_rep and row_en both high", select_clash));
     check(unknowns == 0, $sformatf("%0d unknown outputs", unknowns));
 
