@@ -126,7 +126,7 @@ cbit bit 0 5f
 
 .save v(bit) v(row_start) v(trim_done) v(xdut.pre) i(vdd)
 .save v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
-.save v(xdut.xcolumn.col) v(xdut.xcolumn.xcore.vth) v(xdut.xcolumn.xcore.strobe_line)
+.save v(xdut.xcolumn.col) v(xdut.xcolumn.vth) v(xdut.xcolumn.xcore.strobe_line)
 .tran 2n {first+16*row+4*tclk} 0 10n
 
 * column line and threshold through the trim and the pattern, for the datasheet
@@ -135,7 +135,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(xdut.xcolumn.col) v(xdut.xcolumn.xcore.vth) v(xdut.xcolumn.xcore.strobe_line) v(bit)
+wrdata column.dat v(xdut.xcolumn.col) v(xdut.xcolumn.vth) v(xdut.xcolumn.xcore.strobe_line) v(bit)
 rusage time
 * batch mode would run the .tran line once more after this block
 quit

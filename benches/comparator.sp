@@ -51,7 +51,7 @@ vinn   inn_src shift pwl(0 {vth} {tb+5n} {vth} {tb+7n} {valley} {tb+255n} {valle
 +                        {tb+505n} {ridge} {tb+507n} {valley} {tb+755n} {valley} {tb+757n} {ridge}
 +                        {tb+1005n} {ridge} {tb+1007n} {valley} {tb+1255n} {valley} {tb+1257n} {ridge}
 +                        {tb+1505n} {ridge} {tb+1507n} {valley} {tc+5n} {valley} {tc+7n} {vth})
-rinn   inn_src inn 100k
+rinn   inn_src inn 366k
 cinn   inn 0 100f
 
 * both inputs move together for the low-level gain

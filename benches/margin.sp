@@ -42,9 +42,9 @@ cbit bit 0 5f
 * The threshold is where this sample's own comparator toggles at the held
 * code. The trim brackets it between the replica level less one LSB and
 * the replica level, so each side is taken at its worst end.
-.meas tran replica_v find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=6
-.meas tran ridge_v   find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=7
-.meas tran valley_v  find v(xcol.col) when v(xcol.xcore.strobe_line)={vdd/2} rise=8
+.meas tran replica_v find v(xcol.xpair.col) when v(xcol.xpair.xcore.strobe_line)={vdd/2} rise=6
+.meas tran ridge_v   find v(xcol.xpair.col) when v(xcol.xpair.xcore.strobe_line)={vdd/2} rise=7
+.meas tran valley_v  find v(xcol.xpair.col) when v(xcol.xpair.xcore.strobe_line)={vdd/2} rise=8
 .meas tran bit_ridge  find v(bit) at={first+row+settle}
 .meas tran bit_valley find v(bit) at={first+2*row+settle}
 .meas tran code0_v find v(code0) at={first+2*row}
@@ -62,7 +62,7 @@ cbit bit 0 5f
 * a wrong bit can never pass as margin
 .meas tran trim_margin_mv param='read_errors > 0 ? min(min(valley_side_mv, ridge_side_mv), 0) : min(valley_side_mv, ridge_side_mv)'
 
-.save v(bit) v(xcol.col) v(xcol.xcore.strobe_line)
+.save v(bit) v(xcol.xpair.col) v(xcol.xpair.xcore.strobe_line)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .tran 2n {first+2*row+4*tclk} 0 10n
 

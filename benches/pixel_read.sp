@@ -1,4 +1,4 @@
-pixel_read.sp: ridge, valley and replica read on the short column
+pixel_read.sp: ridge, valley and replica read on the column core
 * ------------------------------------------------------------
 * pixel_read.sp   Ridge, valley and replica rows on the column
 * ------------------------------------------------------------
@@ -45,20 +45,16 @@ rrep   rep_src   sel_rep 1k
 ven    en_src    0 {vdd}
 ren    en_src    row_en  1k
 
-* threshold code 48, held
-vcode  code_hi   0 {vdd}
-rcode4 code_hi   code4   1k
-rcode5 code_hi   code5   1k
-rcode0 0 code0 1k
-rcode1 0 code1 1k
-rcode2 0 code2 1k
-rcode3 0 code3 1k
+* threshold at code 48 through the DAC's output resistance, estimate
+vth    vth_src   0 {vdd*(0.25 + 48/126)}
+rth    vth_src   vth     200k
+cth    vth       0       30f
 
 * ------------------------------------------------------------
-* Short column: pixel 0 ridge, pixel 1 valley, replica
+* Two pixels on the column core: pixel 0 ridge, pixel 1 valley, replica
 * ------------------------------------------------------------
 xdut vdd 0 iref plate_ridge plate_valley sel0 sel1
-+ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit column_short
++ row_en pre share amp fb strobe sel_rep vth bit column_pair
 cfr    plate_ridge  0 43f
 cgr    plate_ridge  0 {plate_extra}
 cfv    plate_valley 0 0.1f
@@ -113,17 +109,37 @@ rpw    psw   platew 1k
 .control
 set num_threads=1
 
-* window floor, where the tail current is 5 % below its value at vpre
+* Window floor, where the tail current is 5 % below its value at vpre,
+* by bisection on operating points. A DC sweep of this deck started gmin
+* stepping at every point, because of the comparator's latch.
 save i(vsupw) v(vprew) v(platew)
 op
 let vpre_dc = v(vprew)
 set vpre_val = "$&vpre_dc"
-dc vpw 0.3 1.6 0.002
-let itail = -i(vsupw)
-meas dc itail_vpre find itail at=$vpre_val
-let itail_edge = 0.95*itail_vpre
-meas dc window_floor_v find v(platew) when itail=itail_edge rise=1
+alter vpw = $vpre_val
+op
+let itail_edge = -0.95*i(vsupw)
+set itail_edge = "$&itail_edge"
+set low = 0.3
+set high = "$vpre_val"
+repeat 14
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vpw = $middle
+  op
+  let itail = -i(vsupw)
+  if itail < $itail_edge
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+let window_floor_v = ($low + $high)/2
 set floor_val = "$&window_floor_v"
+
+* The reset restores the plate source and clears the solver state, which
+* slowed the transient tenfold when it was carried over.
+reset
 
 save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(xdut.vr)
 + v(plate_ridge) v(xdut.o0) v(xdut.n0) v(xdut.x0) v(xdut.sh0) v(xdut.xp0.ow) v(xdut.xp0.tail)
@@ -150,7 +166,6 @@ meas tran valley_share_v find v(plate_valley) at=3620n
 let swing_mv = 1000*(valley_v - ridge_v)
 let closed_loop_gain = (valley_v - ridge_v)/(ridge_share_v - valley_share_v)
 let replica_offset_mv = 1000*(replica_v - (ridge_v + valley_v)/2)
-let valley_floor_gap_mv = 1000*(valley_share_v - $floor_val)
 
 * headroom of M2 and M4 at the strobe
 let ridge_m2  = v(xdut.o0) - v(xdut.xp0.tail) - abs(@m.xm2_ridge.msky130_fd_pr__nfet_01v8[vdsat])
@@ -186,6 +201,8 @@ foreach j v(plate_ridge)-v(xdut.sh0) v(xdut.x0)-v(xdut.sh0) v(xdut.vr)-v(xdut.sh
     let junction_fwd = bias
   end
 end
+
+let valley_floor_gap_mv = 1000*(valley_share_v - $floor_val)
 
 echo "swing_mv = $&swing_mv"
 echo "closed_loop_gain = $&closed_loop_gain"

@@ -2,7 +2,7 @@ stability.sp: pixel OTA loop gain in precharge, share and gain modes
 * ------------------------------------------------------------
 * stability.sp   Pixel OTA phase margin, Middlebrook probe at O
 * ------------------------------------------------------------
-.include cells/pixel.spice
+.include cells/column.spice
 
 * ------------------------------------------------------------
 * Supply and bias
@@ -17,13 +17,16 @@ cvbp   vbp   0      20f
 * Static phase lines through 1 kOhm
 * ------------------------------------------------------------
 vhi    hi    0      {vdd}
+vlo    lo    0      0
 rhi    hi    on     1k
-rlo    0     off    1k
+rlo    lo    off    1k
 
 * ------------------------------------------------------------
 * Precharge: P held at vpre, valley finger
 * ------------------------------------------------------------
-xpre   vdd 0 plate_p col_p on off on off off on off on
+xgp    vdd 0 on on off off off off
++      s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p pixel_gate
+xpre   vdd 0 plate_p col_p s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p
 +      vbn vcn vpre vx vr od_p o_p n_p x_p sh_p pixel
 cfp    plate_p 0    0.1f
 ccolp  col_p 0      85f
@@ -35,111 +38,124 @@ izp    0     o_p    dc 0 ac 0
 * ------------------------------------------------------------
 * P and X have no DC path in share; 10 GOhm to the valley share level
 * sets the operating point and is negligible at the loop crossover.
-xsh    vdd 0 plate_s col_s on off off on on off off on
+xgs    vdd 0 on on on on off off
++      s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s pixel_gate
+xsh    vdd 0 plate_s col_s s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s
 +      vbn vcn vpre vx vr od_s o_s n_s x_s sh_s pixel
 cfs    plate_s 0    0.1f
 ccols  col_s 0      85f
-vshl   shl   0      {0.567*vdd}
+vshl   shl   0      {0.57*vdd}
 rshl   shl   plate_s 10g
 vzs    o_s   od_s   dc 0 ac 0
 izs    0     o_s    dc 0 ac 0
 
 * ------------------------------------------------------------
-* Gain: O-N short open, P at vr, O at the output centre
+* Gain: O-N short open, P at vr, O at three levels
 * ------------------------------------------------------------
-* N has no DC path in gain mode; 1 GOhm from O and 6 GOhm to a bench
-* level (ratio of C2 to C1) put O at 0.64 VDD without touching the AC loop.
-xga    vdd 0 plate_g col_g on off off on off on on off
-+      vbn vcn vpre vx vr od_g o_g n_g x_g sh_g pixel
-cfg    plate_g 0    0.1f
-ccolg  col_g 0      85f
-vgl    gl    0      {0.36*vdd}
-rgf    o_g   n_g    1g
-rgg    n_g   gl     6g
-vzg    o_g   od_g   dc 0 ac 0
-izg    0     o_g    dc 0 ac 0
+* N has no DC path in gain mode. 1 GOhm from O to N and 1 GOhm from N to
+* a bench level put O near 2 N - level, so O sits at the output centre
+* (c), the ridge level (r) and the valley level (v) without touching the
+* AC loop.
+xgc    vdd 0 on on on off on on
++      s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c pixel_gate
+xgac   vdd 0 plate_c col_c s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c
++      vbn vcn vpre vx vr od_c o_c n_c x_c sh_c pixel
+cfc    plate_c 0    0.1f
+ccolc  col_c 0      85f
+vglc   glc   0      {0.58*vdd}
+rgfc   o_c   n_c    1g
+rggc   n_c   glc    1g
+vzc    o_c   od_c   dc 0 ac 0
+izc    0     o_c    dc 0 ac 0
+
+xgr    vdd 0 on on on off on on
++      s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r pixel_gate
+xgar   vdd 0 plate_r col_r s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r
++      vbn vcn vpre vx vr od_r o_r n_r x_r sh_r pixel
+cfr    plate_r 0    0.1f
+ccolr  col_r 0      85f
+vglr   glr   0      {0.79*vdd}
+rgfr   o_r   n_r    1g
+rggr   n_r   glr    1g
+vzr    o_r   od_r   dc 0 ac 0
+izr    0     o_r    dc 0 ac 0
+
+xgv    vdd 0 on on on off on on
++      s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v pixel_gate
+xgav   vdd 0 plate_v col_v s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v
++      vbn vcn vpre vx vr od_v o_v n_v x_v sh_v pixel
+cfv    plate_v 0    0.1f
+ccolv  col_v 0      85f
+vglv   glv   0      {0.37*vdd}
+rgfv   o_v   n_v    1g
+rggv   n_v   glv    1g
+vzv    o_v   od_v   dc 0 ac 0
+izv    0     o_v    dc 0 ac 0
 
 .control
 set num_threads=1
-save v(od_p) v(o_p) i(vzp) v(od_s) v(o_s) i(vzs) v(od_g) v(o_g) i(vzg) v(plate_s) v(n_g)
+save v(od_p) v(o_p) i(vzp) v(od_s) v(o_s) i(vzs) v(plate_s)
++ v(od_c) v(o_c) i(vzc) v(od_r) v(o_r) i(vzr) v(od_v) v(o_v) i(vzv) v(vdd)
 op
-print v(o_p) v(o_s) v(o_g) v(plate_s) v(n_g)
+let o_centre_vdd = v(o_c)/v(vdd)
+let o_ridge_vdd  = v(o_r)/v(vdd)
+let o_valley_vdd = v(o_v)/v(vdd)
+echo "share_plate_v = $&v(plate_s)"
+echo "gain_o_centre_vdd = $&o_centre_vdd"
+echo "gain_o_ridge_vdd = $&o_ridge_vdd"
+echo "gain_o_valley_vdd = $&o_valley_vdd"
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(od)/v(o) with the series
 * source, Ti = i(vz)/(1 - i(vz)) with 1 A into o.
-alter vzp acmag=1
-ac dec 40 1k 1g
-let tvp = -v(od_p)/v(o_p)
-alter vzp acmag=0
-alter izp acmag=1
-ac dec 40 1k 1g
-let tip = i(vzp)/(1 - i(vzp))
-let tp = (ac1.tvp*tip - 1)/(ac1.tvp + tip + 2)
-let tp_db = db(tp)
-let tp_ph = 180/pi*cph(tp)
-meas ac pre_f0 when tp_db=0 fall=1
-meas ac pre_ph find tp_ph at=pre_f0
-meas ac pre_dc find tp_db at=1e3
-let precharge_pm = 180 + pre_ph
-let pre_f0_mhz = pre_f0/1e6
-set precharge_pm_v = "$&precharge_pm"
-set pre_f0_v = "$&pre_f0_mhz"
-set pre_dc_v = "$&pre_dc"
-alter izp acmag=0
-
-alter vzs acmag=1
-ac dec 40 1k 1g
-let tvs = -v(od_s)/v(o_s)
-alter vzs acmag=0
-alter izs acmag=1
-ac dec 40 1k 1g
-let tis = i(vzs)/(1 - i(vzs))
-let ts = (ac3.tvs*tis - 1)/(ac3.tvs + tis + 2)
-let ts_db = db(ts)
-let ts_ph = 180/pi*cph(ts)
-meas ac share_f0 when ts_db=0 fall=1
-meas ac share_ph find ts_ph at=share_f0
-meas ac share_dc find ts_db at=1e3
-let share_pm = 180 + share_ph
-let share_f0_mhz = share_f0/1e6
-set share_pm_v = "$&share_pm"
-set share_f0_v = "$&share_f0_mhz"
-set share_dc_v = "$&share_dc"
-alter izs acmag=0
-
-alter vzg acmag=1
-ac dec 40 1k 1g
-let tvg = -v(od_g)/v(o_g)
-alter vzg acmag=0
-alter izg acmag=1
-ac dec 40 1k 1g
-let tig = i(vzg)/(1 - i(vzg))
-let tg = (ac5.tvg*tig - 1)/(ac5.tvg + tig + 2)
-let tg_db = db(tg)
-let tg_ph = 180/pi*cph(tg)
-meas ac gain_f0 when tg_db=0 fall=1
-meas ac gain_ph find tg_ph at=gain_f0
-meas ac gain_dc find tg_db at=1e3
-let gain_pm = 180 + gain_ph
-let gain_f0_mhz = gain_f0/1e6
-set gain_pm_v = "$&gain_pm"
-set gain_f0_v = "$&gain_f0_mhz"
-set gain_dc_v = "$&gain_dc"
-
-let buffer_pm = $precharge_pm_v
-if $share_pm_v < $precharge_pm_v
-  let buffer_pm = $share_pm_v
+foreach mode p s c r v
+  alter vz$mode acmag=1
+  ac dec 40 1k 1g
+  let tv = -v(od_$mode)/v(o_$mode)
+  set tv_plot = "$curplot"
+  alter vz$mode acmag=0
+  alter iz$mode acmag=1
+  ac dec 40 1k 1g
+  let ti = i(vz$mode)/(1 - i(vz$mode))
+  let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
+  let t_db = db(t)
+  let t_ph = 180/pi*cph(t)
+  meas ac f0 when t_db=0 fall=1
+  meas ac ph find t_ph at=f0
+  meas ac dc_db find t_db at=1e3
+  let pm = 180 + ph
+  let f0_mhz = f0/1e6
+  set pm_$mode = "$&pm"
+  set f0_$mode = "$&f0_mhz"
+  set dc_$mode = "$&dc_db"
+  alter iz$mode acmag=0
 end
 
-echo "precharge_pm_deg = $precharge_pm_v"
-echo "share_pm_deg = $share_pm_v"
+let buffer_pm = $pm_p
+if $pm_s < $pm_p
+  let buffer_pm = $pm_s
+end
+let gain_pm = $pm_c
+if $pm_r < gain_pm
+  let gain_pm = $pm_r
+end
+if $pm_v < gain_pm
+  let gain_pm = $pm_v
+end
+
+echo "precharge_pm_deg = $pm_p"
+echo "share_pm_deg = $pm_s"
 echo "buffer_pm_deg = $&buffer_pm"
-echo "gain_pm_deg = $gain_pm_v"
-echo "precharge_crossover_mhz = $pre_f0_v"
-echo "share_crossover_mhz = $share_f0_v"
-echo "gain_crossover_mhz = $gain_f0_v"
-echo "precharge_dc_loop_gain_db = $pre_dc_v"
-echo "share_dc_loop_gain_db = $share_dc_v"
-echo "gain_dc_loop_gain_db = $gain_dc_v"
+echo "gain_centre_pm_deg = $pm_c"
+echo "gain_ridge_pm_deg = $pm_r"
+echo "gain_valley_pm_deg = $pm_v"
+echo "gain_pm_deg = $&gain_pm"
+echo "precharge_crossover_mhz = $f0_p"
+echo "share_crossover_mhz = $f0_s"
+echo "gain_crossover_mhz = $f0_c"
+echo "precharge_dc_loop_gain_db = $dc_p"
+echo "share_dc_loop_gain_db = $dc_s"
+echo "gain_dc_loop_gain_db = $dc_c"
+echo "gain_ridge_dc_loop_gain_db = $dc_r"
+echo "gain_valley_dc_loop_gain_db = $dc_v"
 .endc
 .end

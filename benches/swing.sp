@@ -102,11 +102,11 @@ xdut vdd 0 iref
 .meas tran replica_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=5
 .meas tran valley_share_p find v(plate1) at={first+row+share_off-5n}
 .meas tran vpre_v     find v(xdut.vpre) at={first+row+share_off-5n}
-.meas tran vth_v      find v(xdut.xcore.vth) at={first+row+share_off-5n}
+.meas tran vth_v      find v(xdut.vth) at={first+row+share_off-5n}
 .meas tran bit_ridge  find v(bit) at={first+row+tclk/2}
 .meas tran bit_valley find v(xdut.xcore.bit_int) at={first+2*row-2n}
 
-.save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(plate1) v(xdut.vpre) v(xdut.xcore.vth) v(bit) v(xdut.xcore.bit_int)
+.save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(plate1) v(xdut.vpre) v(xdut.vth) v(bit) v(xdut.xcore.bit_int)
 .tran 2n {first+5*row} 0 10n
 
 .control

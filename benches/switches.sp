@@ -32,19 +32,19 @@ vt6    p6    sw     dc 0.01
 vt7    p7    sw     dc 0.01
 
 * precharge, P to vpre
-xt1    vdd 0 p1 c1 off on on off off on off on vbn vcn sw vx vr  od1 o1 n1 x1 s1 pixel
+xt1    vdd 0 p1 c1 off on on off off on off on on off vbn vcn sw vx vr od1 o1 n1 x1 s1 pixel
 * share, P to X
-xt2    vdd 0 p2 c2 off on off on on off off on vbn vcn vpre vx vr od2 o2 n2 sw sw pixel
+xt2    vdd 0 p2 c2 off on off on on off off on on off vbn vcn vpre vx vr od2 o2 n2 sw sw pixel
 * restore, P to vr
-xt3    vdd 0 p3 c3 off on off on off on on off vbn vcn vpre vx sw od3 o3 n3 x3 sw pixel
+xt3    vdd 0 p3 c3 off on off on off on on off off on vbn vcn vpre vx sw od3 o3 n3 x3 sw pixel
 * X to vx, precharge device
-xt4    vdd 0 q4 c4 off on on off off on off on vbn vcn vpre sw vr od4 o4 n4 p4 s4 pixel
+xt4    vdd 0 q4 c4 off on on off off on off on on off vbn vcn vpre sw vr od4 o4 n4 p4 s4 pixel
 * O-N short
-xt5    vdd 0 q5 c5 off on off on off on off on vbn vcn vpre vx vr od5 sw p5 x5 s5 pixel
+xt5    vdd 0 q5 c5 off on off on off on off on on off vbn vcn vpre vx vr od5 sw p5 x5 s5 pixel
 * shield drive, O to shield
-xt6    vdd 0 q6 c6 off on off on off on off on vbn vcn vpre vx vr od6 sw n6 x6 p6 pixel
+xt6    vdd 0 q6 c6 off on off on off on off on on off vbn vcn vpre vx vr od6 sw n6 x6 p6 pixel
 * read, O to column
-xt7    vdd 0 q7 p7 on off off on off on on off vbn vcn vpre vx vr od7 sw n7 x7 s7 pixel
+xt7    vdd 0 q7 p7 on off off on off on on off off on vbn vcn vpre vx vr od7 sw n7 x7 s7 pixel
 
 .control
 set num_threads=1

@@ -49,10 +49,9 @@ xparkp  col park_b vpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.1
 .ends column_park
 
 * ------------------------------------------------------------
-* Column core: bias, line drivers, replica, DAC, comparator
+* Column core: bias, line drivers, replica, comparator
 * ------------------------------------------------------------
-.subckt column_core vdd vss iref pre share amp fb strobe sel_rep
-+ code0 code1 code2 code3 code4 code5 bit
+.subckt column_core vdd vss iref pre share amp fb strobe sel_rep vth bit
 + col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr
 
 * bias and references
@@ -69,21 +68,6 @@ xdstb   strobe vss vss vdd vdd strobe_line sky130_fd_sc_hd__buf_2
 xgr  vdd vss sel_rep vdd pre_b_line share_line amp_line fb_b_line
 +    sr sbr pr pbr hr hbr ar abr fr fbr pixel_gate
 xrep vdd vss col sr sbr pr pbr hr hbr ar abr fr fbr vbn vcn vpre vx vr replica
-
-* threshold DAC, code drivers sized to their tree level's 64 to 2 gates
-xdc0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_4
-xdct0 cb0 vss vss vdd vdd ct0 sky130_fd_sc_hd__inv_4
-xdc1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_4
-xdct1 cb1 vss vss vdd vdd ct1 sky130_fd_sc_hd__inv_4
-xdc2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_2
-xdct2 cb2 vss vss vdd vdd ct2 sky130_fd_sc_hd__inv_2
-xdc3 code3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_2
-xdct3 cb3 vss vss vdd vdd ct3 sky130_fd_sc_hd__inv_2
-xdc4 code4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
-xdct4 cb4 vss vss vdd vdd ct4 sky130_fd_sc_hd__inv_1
-xdc5 code5 vss vss vdd vdd cb5 sky130_fd_sc_hd__inv_1
-xdct5 cb5 vss vss vdd vdd ct5 sky130_fd_sc_hd__inv_1
-xdac vdd vss ct0 ct1 ct2 ct3 ct4 ct5 cb0 cb1 cb2 cb3 cb4 cb5 vth dac
 
 * comparator and bit driver
 xcmp vdd vss vth col strobe_line vbp bit_int bit_int_b comparator
@@ -103,6 +87,27 @@ cvr       vr         vss 90f
 .ends column_core
 
 * ------------------------------------------------------------
+* Threshold DAC with its code drivers
+* ------------------------------------------------------------
+.subckt column_dac vdd vss code0 code1 code2 code3 code4 code5 vth
+
+* threshold DAC, code drivers sized to their tree level's 64 to 2 gates
+xdc0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_4
+xdct0 cb0 vss vss vdd vdd ct0 sky130_fd_sc_hd__inv_4
+xdc1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_4
+xdct1 cb1 vss vss vdd vdd ct1 sky130_fd_sc_hd__inv_4
+xdc2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_2
+xdct2 cb2 vss vss vdd vdd ct2 sky130_fd_sc_hd__inv_2
+xdc3 code3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_2
+xdct3 cb3 vss vss vdd vdd ct3 sky130_fd_sc_hd__inv_2
+xdc4 code4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
+xdct4 cb4 vss vss vdd vdd ct4 sky130_fd_sc_hd__inv_1
+xdc5 code5 vss vss vdd vdd cb5 sky130_fd_sc_hd__inv_1
+xdct5 cb5 vss vss vdd vdd ct5 sky130_fd_sc_hd__inv_1
+xdac vdd vss ct0 ct1 ct2 ct3 ct4 ct5 cb0 cb1 cb2 cb3 cb4 cb5 vth dac
+.ends column_dac
+
+* ------------------------------------------------------------
 * Column
 * ------------------------------------------------------------
 .subckt column vdd vss iref
@@ -110,8 +115,9 @@ cvr       vr         vss 90f
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
 
-xcore vdd vss iref pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
+xcore vdd vss iref pre share amp fb strobe sel_rep vth bit
 + col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr column_core
+xdac  vdd vss code0 code1 code2 code3 code4 code5 vth column_dac
 
 xpark vdd vss col vpre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sr column_park
 
@@ -183,14 +189,17 @@ xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15
 .ends column
 
 * ------------------------------------------------------------
-* Short column for mismatch runs: two pixels of the sixteen
+* Two pixels of the sixteen on the column core
 * ------------------------------------------------------------
 * The fourteen pixels left out keep their read-switch junctions on the
-* column line and their loads on the shared lines, as estimates.
-.subckt column_short vdd vss iref plate0 plate1 sel0 sel1
-+ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
+* column line and their loads on the shared lines, as estimates. The
+* threshold comes in on vth, so that pixel benches can run DC sweeps,
+* which the DAC tree's floating nodes slow down to gmin stepping at
+* every point.
+.subckt column_pair vdd vss iref plate0 plate1 sel0 sel1
++ row_en pre share amp fb strobe sel_rep vth bit
 
-xcore vdd vss iref pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
+xcore vdd vss iref pre share amp fb strobe sel_rep vth bit
 + col pre_b_line share_line amp_line fb_b_line vbn vcn vpre vx vr sr column_core
 
 xpark vdd vss col vpre s0 s1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss sr column_park
@@ -219,4 +228,14 @@ cidle_fb    fb_b_line  vss 35f
 cidle_vbn   vbn        vss 400f
 cidle_vpre  vpre       vss 2.8p
 cidle_vx    vx         vss 140f
+.ends column_pair
+
+* ------------------------------------------------------------
+* Short column for mismatch runs, with its DAC
+* ------------------------------------------------------------
+.subckt column_short vdd vss iref plate0 plate1 sel0 sel1
++ row_en pre share amp fb strobe sel_rep code0 code1 code2 code3 code4 code5 bit
+xpair vdd vss iref plate0 plate1 sel0 sel1 row_en pre share amp fb strobe sel_rep vth bit
++ column_pair
+xdac  vdd vss code0 code1 code2 code3 code4 code5 vth column_dac
 .ends column_short
