@@ -105,9 +105,20 @@ xwsh   ow    fb_b    shield ow     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12
 * has not yet risen, moves little charge from vdd into the shield
 xwdd   ow    fb      vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* The PMOS halves of the read switch sit in a well (rw) of their own,
+* tied to O while the pixel is selected and to vdd while it is idle, so
+* they keep V_BS at zero and still conduct near 0.86 V at slow_cold.
+
 * read, O to the column line
 xsrn   o     sel     col   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsrpa  o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xsrpb  o     sel_b   col   vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsrpa  o     sel_b   col   rw     sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsrpb  o     sel_b   col   rw     sky130_fd_pr__pfet_01v8 w=3    l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* Read-switch well to O while sel is high, to vdd while low. The tie to O
+* is two long devices in series, because a single short one leaks enough
+* from vdd at fast_hot to lift the idle O and, through it, the column line.
+xrwoa  rw    sel_b   rwm   rw     sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrwob  rwm   sel_b   o     rw     sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrwd   rw    sel     vdd   vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 .ends pixel

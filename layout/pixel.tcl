@@ -240,9 +240,9 @@ set row_d 40.0
 tracks ca0 {ow 2.8 fb 3.4 fb_b 4.0 vcn 4.6 cg 5.2 vbn 5.8}
 tracks cab {mid 11.8 tail 12.4 sel 13.0 sel_b 13.6 plate 14.2 fb 15.4}
 tracks nb  {n 17.0}
-tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 od 22.0 plate 22.0
+tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 od 22.0 plate 22.0 rw 22.0
             vcn 22.6 cg 23.2 o 23.8 vpre 24.4 ow 24.4 vdd 25.0}
-tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel_b 33.4 amp_b 34.0 fb 34.0 shield 34.6
+tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel 32.8 sel_b 33.4 amp_b 34.0 fb 34.0 shield 34.6
             o 35.2 ow 35.8 pre 35.8 share 35.8 share_b 35.8}
 tracks cd  {vr 42.5 fb_b 43.2 x 44.0}
 
@@ -513,21 +513,35 @@ finger xsdn cbc o shield cab fb
 finger xsrn cbc o col    cab sel
 
 # Row C: PMOS on vdd, gates above
-fet xsrpa  p 3    0.15 1 39.0 $row_c n
-fet xsrpb  p 3    0.15 1 41.0 $row_c n
-fet xcgp   p 0.42 0.15 1 43.0 $row_c n
-fet xwdd   p 0.42 1    1 45.0 $row_c n
-finger xsrpa cbc o     col  ccd sel_b
-finger xsrpb cbc o     col  ccd sel_b
+fet xcgp   p 0.42 0.15 1 29.0 $row_c n
+fet xwdd   p 0.42 1    1 31.0 $row_c n
+fet xrwd   p 0.42 1    1 33.4 $row_c n
 finger xcgp  cbc vcn   cg   ccd sel_b
 finger xwdd  cbc ow    vdd  ccd fb
+finger xrwd  cbc vdd   rw   ccd sel
 
-tap n 27.2 28.2 35.5 28.8
-foreach x {27.6 31.0 35.0} {stub cbc vdd $x 28.5}
+tap n 27.2 26.8 27.8 30.2
+stub cbc vdd 27.5 26.8
 # second vdd tap, so no PMOS lies 15 um or more from one (LU.3)
 tap n 10.4 26.2 11.0 30.8
 stub cbc vdd 10.7 26.2
-rect nwell 10.2 25.7 46.2 31.4
+rect nwell 10.2 25.7 34.7 31.4
+
+# Row C: read PMOS and the well's tie to O in the switched well rw, the
+# tie as one device of two fingers with rwm between them
+fet xsrpa  p 3    0.15 1 37.2 $row_c n
+fet xsrpb  p 3    0.15 1 39.2 $row_c n
+fet xrwo   p 0.42 1    2 43.6 $row_c n
+finger xsrpa cbc o     col  ccd sel_b
+finger xsrpb cbc o     col  ccd sel_b
+sd   xrwo 0 cbc rw
+sd   xrwo 2 cbc o
+gate xrwo 0 ccd sel_b
+gate xrwo 1 ccd sel_b
+
+tap n 40.6 26.8 41.2 30.2
+stub cbc rw 40.9 26.8
+rect nwell 36.2 25.7 45.6 31.4
 
 # Row D: PMOS in the switched well ow
 fet xsdp p 1.5  0.15 1 39.8 $row_d n
@@ -545,6 +559,7 @@ rect nwell 38.9 37.7 43.9 42.3
 riser o      26.1 {cbc ccd}
 riser cg     26.8 {ca0 cbc}
 riser vcn    27.5 {ca0 cbc}
+riser sel    45.0 {cab ccd}
 riser ow     45.7 {ca0 cbc ccd}
 riser sel_b  46.4 {cab ccd}
 riser fb     47.1 {ca0 cab ccd}
@@ -595,7 +610,7 @@ foreach {net channel} {
     vdd cbc  col cbc  sel cab  sel_b cab  pre ccd  pre_b ccd  share ccd  share_b ccd
     amp ccd  amp_b ccd  fb ca0  fb_b ca0  vbn ca0  vcn ca0  vpre cbc  vr cd
     od cbc  o cbc  n nb  x cd
-    tail cab  d1 cbc  mid cab  ow cbc  cg ca0
+    tail cab  d1 cbc  mid cab  ow cbc  cg ca0  rw cbc
 } {
     track_pin $net $channel
 }
