@@ -142,10 +142,10 @@ crow_start row_start 0 10f
 +                       TARG v(xdut.share) VAL={vdd/2}  FALL=1 TD={trow2+10n}
 .meas tran amp_t        TRIG v(xdut.amp) VAL={vdd/2}    RISE=1 TD={trow2+10n}
 +                       TARG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
-.meas tran fb_t         TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2+10n}
-+                       TARG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
-.meas tran fb_pre_t     TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2+10n}
-+                       TARG v(xdut.pre) VAL={vdd/2}    RISE=1 TD={trow2+10n}
+.meas tran fb_t         TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2-10n}
++                       TARG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2-10n}
+.meas tran fb_pre_t     TRIG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2-10n}
++                       TARG v(xdut.pre) VAL={vdd/2}    RISE=1 TD={trow2-10n}
 .meas tran share_fb_t   TRIG v(xdut.share) VAL={vdd/2}  RISE=1 TD={trow2+10n}
 +                       TARG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
 .meas tran fb_share_t   TRIG v(xdut.fb) VAL={vdd/2}     FALL=1 TD={trow2+10n}
@@ -155,7 +155,7 @@ crow_start row_start 0 10f
 .meas tran share_amp_t  TRIG v(xdut.share) VAL={vdd/2}  FALL=1 TD={trow2+10n}
 +                       TARG v(xdut.amp) VAL={vdd/2}    RISE=1 TD={trow2+10n}
 .meas tran amp_fb_t     TRIG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
-+                       TARG v(xdut.fb) VAL={vdd/2}     RISE=2 TD={trow2+10n}
++                       TARG v(xdut.fb) VAL={vdd/2}     RISE=1 TD={trow2+10n}
 .meas tran amp_pre_t    TRIG v(xdut.amp) VAL={vdd/2}    FALL=1 TD={trow2+10n}
 +                       TARG v(xdut.pre) VAL={vdd/2}    RISE=2 TD={trow2+10n}
 .meas tran strobe_t     TRIG v(xdut.strobe) VAL={vdd/2} RISE=1 TD={trow2+10n}

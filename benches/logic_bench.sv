@@ -137,8 +137,8 @@ module logic_bench;
       expected[8] = (slot == 0);
       expected[7] = late ? (slot >= 1 && slot <= 2) : (slot == 2);
       expected[6] = late ? (slot >= 3 && slot <= 8) : (slot >= 4 && slot <= 9);
-      expected[5] = late ? (slot <= 8) : (slot >= 1 && slot <= 8);
-      expected[4] = (slot >= 10);
+      expected[5] = (slot <= 8);
+      expected[4] = late ? (slot >= 10 && slot <= 14) : (slot >= 10);
       expected[3] = (slot == 15);
       expected[2] = (row < TRIM_READS);
       expected[1] = (row >= TRIM_READS);
@@ -226,15 +226,15 @@ module logic_bench;
   end
 
   always @(posedge fb) if (watching) begin
-    on_falling_edge("fb rises");
+    on_rising_edge("fb rises");
     gap(amp_fall_time, HALF, "amp to fb");
     fb_rise_time = $realtime;
   end
 
   always @(posedge pre) if (watching) begin
     on_falling_edge("pre rises");
-    gap(amp_fall_time, 1.5 * PERIOD, "row boundary to pre");
-    gap(fb_rise_time, PERIOD, "fb to pre");
+    gap(amp_fall_time, 2.0 * PERIOD, "amp fall to pre");
+    gap(fb_rise_time, 1.5 * PERIOD, "fb to pre");
   end
 
   always @(negedge pre) if (watching) begin
@@ -267,8 +267,8 @@ module logic_bench;
   end
 
   always @(negedge amp) if (watching) begin
-    on_rising_edge("amp falls");
-    gap(amp_rise_time, 6.0 * PERIOD, "amp width");
+    on_falling_edge("amp falls");
+    gap(amp_rise_time, 5.5 * PERIOD, "amp width");
     amp_fall_time = $realtime;
   end
 

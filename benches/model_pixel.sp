@@ -10,11 +10,11 @@ MADCAP model parameters: pixel share level, closed-loop gain and settling
 * Row timing, as in the column (8 MHz, 16 clocks a row)
 * ------------------------------------------------------------
 .param tclk=125n row={16*tclk} first={2*row} edge=1n
-.param fb_on={0.5*tclk}    fb_off={9*tclk}
+.param fb_on=0             fb_off={9*tclk}
 .param pre_on={1.5*tclk}   pre_off={3*tclk}
 .param share_on={3.5*tclk} share_off={9.5*tclk}
-.param amp_on={10*tclk}    amp_off={16*tclk}
-.param strobe_at={15.5*tclk}
+.param amp_on={10*tclk}    amp_off={15.5*tclk}
+.param strobe_at={15*tclk}
 
 vsup vdd 0 {vdd}
 

@@ -11,11 +11,11 @@ pixel_read.sp: ridge, valley and replica read on the column core
 * Row timing (8 MHz clock, 16 clocks a row)
 * ------------------------------------------------------------
 .param tclk=125n row={16*tclk} first=500n edge=1n
-.param fb_on={0.5*tclk}     fb_off={9*tclk}
+.param fb_on=0              fb_off={9*tclk}
 .param pre_on={1.5*tclk}    pre_off={3*tclk}
 .param share_on={3.5*tclk}  share_off={9.5*tclk}
-.param amp_on={10*tclk}     amp_off={16*tclk}
-.param strobe_on={15.5*tclk}
+.param amp_on={10*tclk}     amp_off={15.5*tclk}
+.param strobe_on={15*tclk}   strobe_off={16*tclk}
 
 * ------------------------------------------------------------
 * Supply, bench current and phase lines
@@ -28,7 +28,7 @@ vpre   pre_src    0 pulse(0 {vdd} {first+pre_on}    {edge} {edge} {pre_off-pre_o
 vshare share_src  0 pulse(0 {vdd} {first+share_on}  {edge} {edge} {share_off-share_on-edge} {row})
 vamp   amp_src    0 pulse(0 {vdd} {first+amp_on}    {edge} {edge} {amp_off-amp_on-edge}     {row})
 vfb    fb_src     0 pulse(0 {vdd} {first+fb_on}     {edge} {edge} {fb_off-fb_on-edge}       {row})
-vstb   strobe_src 0 pulse(0 {vdd} {first+strobe_on} {edge} {edge} {amp_off-strobe_on-edge}  {row})
+vstb   strobe_src 0 pulse(0 {vdd} {first+strobe_on} {edge} {edge} {strobe_off-strobe_on-edge} {row})
 rpre   pre_src    pre    1k
 rshare share_src  share  1k
 ramp   amp_src    amp    1k
@@ -146,6 +146,7 @@ save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(xdut.vr)
 + v(plate_valley) v(xdut.o1) v(xdut.n1) v(xdut.x1) v(xdut.sh1) v(xdut.xp1.ow) v(xdut.xp1.tail)
 + v(xdut.xcore.xrep.plate) v(xdut.xcore.xrep.o) v(xdut.xcore.xrep.n) v(xdut.xcore.xrep.x)
 + v(xdut.xcore.xrep.shield) v(xdut.xcore.xrep.xpix.ow) v(xdut.xcore.xrep.xpix.tail)
++ v(xdut.xp0.rw) v(xdut.xp1.rw) v(xdut.xcore.xrep.xpix.rw)
 + @m.xm2_ridge.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_ridge.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xm2_valley.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_valley.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xm2_rep.msky130_fd_pr__nfet_01v8[vdsat] @m.xm4_rep.msky130_fd_pr__pfet_01v8[vdsat]
@@ -182,7 +183,7 @@ meas tran replica_m2_headroom_v find rep_m2    at=$&strobe2_at
 meas tran replica_m4_headroom_v find rep_m4    at=$&strobe2_at
 
 * largest forward bias of a junction over the three rows: p+ in the
-* shield and output-switch wells, n+ on the signal nodes
+* shield, output-switch and read-switch wells, n+ on the signal nodes
 let junction_fwd = -1
 foreach j v(plate_ridge)-v(xdut.sh0) v(xdut.x0)-v(xdut.sh0) v(xdut.vr)-v(xdut.sh0)
 + v(xdut.o0)-v(xdut.xp0.ow) v(xdut.n0)-v(xdut.xp0.ow) v(xdut.sh0)-v(xdut.xp0.ow)
@@ -196,6 +197,9 @@ foreach j v(plate_ridge)-v(xdut.sh0) v(xdut.x0)-v(xdut.sh0) v(xdut.vr)-v(xdut.sh
 + v(xdut.xcore.xrep.shield)-v(xdut.xcore.xrep.xpix.ow)
 + -v(xdut.xcore.xrep.o) -v(xdut.xcore.xrep.n) -v(xdut.xcore.xrep.x) -v(xdut.xcore.xrep.plate)
 + -v(xdut.xcore.xrep.shield) -v(xdut.col)
++ v(xdut.o0)-v(xdut.xp0.rw) v(xdut.col)-v(xdut.xp0.rw) v(xdut.o1)-v(xdut.xp1.rw)
++ v(xdut.col)-v(xdut.xp1.rw) v(xdut.xcore.xrep.o)-v(xdut.xcore.xrep.xpix.rw)
++ v(xdut.col)-v(xdut.xcore.xrep.xpix.rw)
   let bias = vecmax($j)
   if bias > junction_fwd
     let junction_fwd = bias

@@ -9,11 +9,11 @@ MADCAP swing at the comparator input, phases from the bench
 * Row timing (8 MHz clock, 16 clocks a row)
 * ------------------------------------------------------------
 .param tclk=125n row={16*tclk} first={2*row} edge=1n
-.param fb_on={0.5*tclk}     fb_off={9*tclk}
+.param fb_on=0              fb_off={9*tclk}
 .param pre_on={1.5*tclk}    pre_off={3*tclk}
 .param share_on={3.5*tclk}  share_off={9.5*tclk}
-.param amp_on={10*tclk}     amp_off={16*tclk}
-.param strobe_on={15.5*tclk}
+.param amp_on={10*tclk}     amp_off={15.5*tclk}
+.param strobe_on={15*tclk}   strobe_off={16*tclk}
 
 * supply and bench current
 vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ vpre   pre_src    0 pulse(0 {vdd} {first+pre_on}    {edge} {edge} {pre_off-pre_o
 vshare share_src  0 pulse(0 {vdd} {first+share_on}  {edge} {edge} {share_off-share_on-edge} {row})
 vamp   amp_src    0 pulse(0 {vdd} {first+amp_on}    {edge} {edge} {amp_off-amp_on-edge}     {row})
 vfb    fb_src     0 pulse(0 {vdd} {first+fb_on}     {edge} {edge} {fb_off-fb_on-edge}       {row})
-vstb   strobe_src 0 pulse(0 {vdd} {first+strobe_on} {edge} {edge} {amp_off-strobe_on-edge}  {row})
+vstb   strobe_src 0 pulse(0 {vdd} {first+strobe_on} {edge} {edge} {strobe_off-strobe_on-edge} {row})
 rpre   pre_src    pre    1k
 rshare share_src  share  1k
 ramp   amp_src    amp    1k

@@ -63,8 +63,12 @@ rp     ps    plate  1k
 .control
 set num_threads=1
 
-* valley share level and vpre
+* Valley share level and vpre. P floats in share inside the shield's
+* positive loop, and the trapezoidal rule let it drift by 0.9 mV/us at
+* slow_cold, more with a smaller time step, so this run integrates with
+* the Gear method, whose result no longer moves with the step.
 save v(plate_valley) v(xcol.vpre)
+option method=gear
 tran 1n 10.45u 0 10n
 meas tran vpre_v find v(xcol.vpre) at=1100n
 meas tran valley_share_v find v(plate_valley) at=1120n

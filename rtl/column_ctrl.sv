@@ -46,8 +46,8 @@ module column_ctrl (
 
   logic       pre_window,   pre_delayed;
   logic       share_window, share_delayed;
-  logic       fb_window,    fb_delayed;
-  logic       amp_window;
+  logic       fb_window;
+  logic       amp_window,   amp_delayed;
 
   // ------------------------------------------------------------
   // Reset synchroniser
@@ -129,7 +129,8 @@ module column_ctrl (
       share_window <= rows_on && (slot_next >= SLOT_SHARE_FIRST)
                               && (slot_next <  SLOT_FB_OPEN);
       fb_window    <= rows_on && (slot_next <  SLOT_FB_OPEN);
-      amp_window   <= rows_on && (slot_next >= SLOT_AMP_FIRST);
+      amp_window   <= rows_on && (slot_next >= SLOT_AMP_FIRST)
+                              && (slot_next <  SLOT_LAST);
       strobe       <= rows_on && (slot_next == SLOT_LAST);
     end
   end
@@ -137,23 +138,27 @@ module column_ctrl (
   // ------------------------------------------------------------
   // Delayed copies, falling edge
   // ------------------------------------------------------------
-  // pre and fb are the AND of a window and its copy taken half a clock
-  // later, so they rise on a falling edge and fall on a rising edge.
+  // pre is the AND of its window and the window's copy taken half a clock
+  // later, so it rises on a falling edge and falls on a rising edge.
   // share is the copy alone and falls on the falling edge in slot 9,
-  // between fb and amp, and amp is its window alone and rises on the
-  // edge that starts slot 10. Every line is a flop or an AND of two
-  // flops whose edges never meet, so none can glitch. row_en follows
-  // trim_done half a clock late, after sel_rep has fallen.
+  // between fb and amp. amp is the OR of its window (slots 10 to 14) and
+  // that window's copy, so it rises on the edge that starts slot 10 and
+  // falls half a clock after the strobe rises. fb is its window alone and
+  // closes the short on the edge that starts the next row, before a new
+  // select can arrive, so a pixel never starts its row with the short
+  // open. Every line is a flop, or an AND or OR of a flop and its own
+  // half-clock copy, so none can glitch. row_en follows trim_done half a
+  // clock late, after sel_rep has fallen.
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
       pre_delayed   <= 1'b0;
       share_delayed <= 1'b0;
-      fb_delayed    <= 1'b0;
+      amp_delayed   <= 1'b0;
       row_en        <= 1'b0;
     end else begin
       pre_delayed   <= pre_window;
       share_delayed <= share_window;
-      fb_delayed    <= fb_window;
+      amp_delayed   <= amp_window;
       row_en        <= trim_done;
     end
   end
@@ -163,8 +168,8 @@ module column_ctrl (
   // ------------------------------------------------------------
   assign pre       = pre_window & pre_delayed;
   assign share     = share_delayed;
-  assign fb        = fb_window  & fb_delayed;
-  assign amp       = amp_window;
+  assign fb        = fb_window;
+  assign amp       = amp_window | amp_delayed;
   assign sel_rep   = state[0];
   assign trim_done = state[1];
 

@@ -79,11 +79,12 @@ module ctrl_tb;
     row_start_rise = $realtime;
   end
 
-  // pre, fb and share rise on a falling clock edge, and share falls on
-  // one; pre and fb fall on a rising edge, and amp moves only on one.
-  always @(posedge pre or posedge share or posedge fb) if (clk) off_edge++;
-  always @(negedge share) if (clk && rst_n) off_edge++;
-  always @(negedge pre or negedge fb or amp) if (!clk && rst_n) off_edge++;
+  // pre and share rise on a falling clock edge, and share and amp fall on
+  // one; pre falls on a rising edge, amp rises on one, and fb moves only
+  // on one.
+  always @(posedge pre or posedge share) if (clk) off_edge++;
+  always @(negedge share or negedge amp) if (clk && rst_n) off_edge++;
+  always @(negedge pre or posedge amp or fb) if (!clk && rst_n) off_edge++;
 
   // fb with amp closes the short across the gain stage, and pre, share
   // and amp exclude each other.
@@ -220,14 +221,10 @@ module ctrl_tb;
           $sformatf("pre width %0.1f ns", pre_fall - pre_rise));
     check(near(share_fall - share_rise, 6.0 * PERIOD),
           $sformatf("share width %0.1f ns", share_fall - share_rise));
-    check(near(amp_fall - amp_rise, 6.0 * PERIOD),
+    check(near(amp_fall - amp_rise, 5.5 * PERIOD),
           $sformatf("amp width %0.1f ns", amp_fall - amp_rise));
-    check(near(fb_fall - fb_rise, 8.5 * PERIOD),
-          $sformatf("fb width %0.1f ns", fb_fall - fb_rise));
-    check(near(fb_rise - row_start_last, HALF),
-          $sformatf("boundary to fb %0.1f ns", fb_rise - row_start_last));
-    check(near(pre_rise - fb_rise, PERIOD),
-          $sformatf("fb to pre gap %0.1f ns", pre_rise - fb_rise));
+    check(near(fb_rise, row_start_rise),
+          $sformatf("fb rises %0.1f ns from the row boundary edge", fb_rise - row_start_rise));
     check(near(share_rise - pre_fall, HALF),
           $sformatf("pre to share gap %0.1f ns", share_rise - pre_fall));
     check(near(fb_fall - row_start_last, 9.0 * PERIOD),
@@ -240,10 +237,10 @@ module ctrl_tb;
           $sformatf("boundary to pre %0.1f ns", pre_rise - row_start_last));
     check(near(strobe_fall - strobe_rise, PERIOD),
           $sformatf("strobe width %0.1f ns", strobe_fall - strobe_rise));
-    check(near(amp_fall - strobe_rise, PERIOD),
+    check(near(amp_fall - strobe_rise, HALF),
           $sformatf("strobe rises %0.1f ns before amp falls", amp_fall - strobe_rise));
-    check(near(row_start_rise, amp_fall),
-          "amp falls on the row boundary edge");
+    check(near(row_start_rise - amp_fall, HALF),
+          $sformatf("amp falls %0.1f ns before the row boundary", row_start_rise - amp_fall));
     check(code == 37, "code held while the comparator reads pixels");
     read_noise = 1'b0;
 
