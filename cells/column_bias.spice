@@ -28,8 +28,8 @@ xmpm   b      vbn   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=2   as=0.29 ad=0.29
 * Reference string, taps at 0.70, 0.60 and 0.37 VDD
 * ------------------------------------------------------------
 xrtop  vdd    vpre  vss  sky130_fd_pr__res_high_po w=0.35 l=99
-xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=33
-xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=75.9
+xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=33.5
+xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=75.4
 xrbot  vx     vss   vss  sky130_fd_pr__res_high_po w=0.35 l=122.1
 
 * tap decoupling, 1 pF each

@@ -12,6 +12,6 @@ xpix  vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
 * as far above midway at fast_hot as below it at slow_cold. The MIM
 * follows its own corner while a finger does not, so it cannot sit
 * midway at every corner.
-xcload plate vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xcload plate vss sky130_fd_pr__cap_mim_m3_1 w=2.545 l=2.545
 
 .ends replica
