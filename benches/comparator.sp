@@ -46,7 +46,9 @@ vgain  inp_gain shift 0
 rinp   inp_src inp 200k
 cinp   inp 0 30f
 
-* column line with the pixel read path and line capacitance (estimates)
+* Column line with the pixel read path and line capacitance (estimates).
+* The read switch is 77 kOhm at slow_cold, and its 366 kOhm without the
+* switched well is kept here as the slower case.
 vinn   inn_src shift pwl(0 {vth} {tb+5n} {vth} {tb+7n} {valley} {tb+255n} {valley} {tb+257n} {ridge}
 +                        {tb+505n} {ridge} {tb+507n} {valley} {tb+755n} {valley} {tb+757n} {ridge}
 +                        {tb+1005n} {ridge} {tb+1007n} {valley} {tb+1255n} {valley} {tb+1257n} {ridge}

@@ -25,12 +25,12 @@ xmpc   vbp    iref  b    vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 as=0.58 ad=0.58
 xmpm   b      vbn   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------
-* Reference string, taps at 0.70, 0.60 and 0.37 VDD
+* Reference string, taps at 0.700, 0.600 and 0.382 VDD
 * ------------------------------------------------------------
 xrtop  vdd    vpre  vss  sky130_fd_pr__res_high_po w=0.35 l=99
-xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=33.5
-xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=75.4
-xrbot  vx     vss   vss  sky130_fd_pr__res_high_po w=0.35 l=122.1
+xrpre  vpre   vr    vss  sky130_fd_pr__res_high_po w=0.35 l=33
+xrmid  vr     vx    vss  sky130_fd_pr__res_high_po w=0.35 l=71.9
+xrbot  vx     vss   vss  sky130_fd_pr__res_high_po w=0.35 l=126.1
 
 * tap decoupling, 1 pF each
 xcpre  vpre   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22

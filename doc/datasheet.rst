@@ -21,15 +21,17 @@ with C_P the finger's capacitance (43 fF for a ridge, 0.1 fF for a valley)
 plus the plate capacitance C_g that the shield does not cancel. During
 precharge and share the pixel's five-transistor OTA runs as a unity-gain
 buffer and drives the shield beneath the plate, so the plate-to-shield
-capacitance (about 120 fF in the extracted pixel) carries no charge. The OTA is then switched
-into a capacitive amplifier of gain G = 1 + C1/C2 (7 by the capacitor
-ratio, 6.5 to 7.0 in the model bench's fit of section 6) while P returns to vr, and
-its output
+capacitance (about 120 fF in the extracted pixel) carries no charge. Its
+feedback short opens first and samples P on the summing node N, and half a
+clock later P leaves the sharing capacitor. The OTA is then switched into a
+capacitive amplifier of gain G = 1 + (C1 + C_N)/C2 (8 by the seven C1 units
+and one C2 unit, less the loop's loss at the output ends, see section 6)
+while P returns to vr, and its output
 
     O = V_share + V_os + G (V_r - V_share)
 
-is switched onto the column line, where a valley reads 0.5 to 0.62 V above a
-ridge (section 5). The comparator decides against the DAC level VDD (0.25 + k/126) and
+is switched onto the column line, where a valley reads above a ridge by the
+swing of section 5. The comparator decides against the DAC level VDD (0.25 + k/126) and
 gives bit = 1 for a ridge. The technique follows the charge-sharing pixel
 with parasitic cancellation of Nam, Jung and Lee, "Design and
 Implementation of 160x192 pixel array capacitive type fingerprint sensor"
@@ -37,11 +39,12 @@ Implementation of 160x192 pixel array capacitive type fingerprint sensor"
 
 ::
 
-    clk, rst_n --> column_ctrl (SystemVerilog) --> pre share amp strobe sel_rep row_en code[5:0]
+    clk, rst_n --> column_ctrl (SystemVerilog) --> pre share amp fb strobe sel_rep row_en code[5:0]
                         ^ bit                          | kit line drivers
     sel[15:0] --> kit gates (AND row_en) --> pixel 0..15 --+
                                              replica ------+-- col --> comparator --> bit
-    iref --> column_bias --> vbn vcn vpre vx vr vbp                       ^ vth
+                       park to vpre while no select is high -+            ^ vth
+    iref --> column_bias --> vbn vcn vpre vx vr vbp
                                               dac (126-unit res_high_po string)
 
 The blocks are given in the following table.
@@ -54,16 +57,17 @@ The blocks are given in the following table.
    * - pixel
      - 40 um met5 plate over a met4 shield inside a grounded via wall, 50.8
        um pitch (500 dpi). OTA with a 2/1 NMOS input pair, a 20/1 PMOS
-       mirror, a cascoded tail switched by the row select. C_X, C2 and six
+       mirror, a cascoded tail switched by the row select. C_X, C2 and seven
        C1 units of 2 x 2 um MIM. Precharge, share, restore, X-reset,
-       feedback-short, shield and read switches.
+       feedback-short, shield and read switches, the read switch's PMOS in
+       a well tied to O while the pixel is selected.
    * - replica
-     - The pixel with a 2.57 x 2.57 um MIM in place of the finger, placed
-       midway between the ridge and valley levels.
+     - The pixel with a 2.545 x 2.545 um MIM in place of the finger, placed
+       midway between the ridge and valley levels at typical.
    * - column_bias
      - Cascoded NMOS mirror from the 1 uA bench current to the selected
        pixel's tail and the comparator. vpre, vx and vr are taps of one
-       res_high_po string (0.679, 0.420 and 0.603 VDD).
+       res_high_po string (0.700, 0.598 and 0.370 VDD).
    * - dac
      - 126-unit res_high_po string, 31.5 units at each end, and a six-level
        transmission-gate tree.
@@ -119,23 +123,38 @@ table. Buses are spelled name0 to name15 in SPICE.
 3. Timing
 =========
 
-A row is 16 clocks of the 8 MHz clock, as given in the following table.
-Each phase line falls on a rising clock edge and the next rises on the
-following falling edge, so neighbouring phases are 62.5 ns apart.
+A row is 16 clocks of the 8 MHz clock. The phase lines move on the clock
+edges given in the following table, so that neighbouring phase edges are
+at least 62.5 ns apart. fb is high while the pixel's feedback short and
+shield drive are closed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Clocks
-     - Phase
-   * - 0
-     - boundary: row_start high, selects change, bit sampled
-   * - 1 to 2
-     - precharge
-   * - 3 to 8
-     - share
-   * - 9 to 15
-     - amplify, strobe high in clock 15
+   * - Line
+     - Rises
+     - Falls
+   * - fb
+     - rising edge of clock 0, with row_start
+     - rising edge of clock 9 (N sampled)
+   * - pre
+     - falling edge in clock 1
+     - rising edge of clock 3
+   * - share
+     - falling edge in clock 3
+     - falling edge in clock 9
+   * - amp
+     - rising edge of clock 10
+     - falling edge in clock 15
+   * - strobe
+     - rising edge of clock 15
+     - rising edge of the next clock 0
+
+Selects change and bit is sampled in clock 0, while row_start is high. fb
+is already high then, so a newly selected pixel starts its row with the
+short closed. A selected pixel's line follows its controller line through
+the row gate cells, and an idle pixel keeps pre and fb high. While no select
+is high, the replica's included, a switch holds the column line at vpre.
 
 After rst_n rises, the controller leaves reset on the second rising edge,
 waits 16 clocks for the bias, and makes six replica reads, one row each,

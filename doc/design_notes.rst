@@ -3,8 +3,9 @@ Design notes
 ============
 
 Each entry is a failure met while the column was designed, with its cause
-and the fix that was made. Figures come from schematic simulations at the
-corner named.
+and the fix that was made. Entries 1 to 19 are from schematic simulations,
+and later entries from the extracted pixel and comparator unless they say
+otherwise, at the corner named.
 
 1. Latch decisions that depended on the time step
 -------------------------------------------------
@@ -349,3 +350,103 @@ with the loop gain. A cascoded load or tail would add about
 150 mV of headroom to a window whose floor gap is 57 mV at slow_cold. The
 row stays open as out of reach with the drawn OTA, and the column reads
 with no error at every corner.
+
+31. Summing-node wiring and the gain's loss at the output ends
+---------------------------------------------------------------
+
+The second revision gives C1 a seventh unit and takes the vss roof and the
+met4 guard off the N track, so that the gain rests on MIM units and not on
+wiring. Removing them took N's wiring to vss from 8.97 to 5.88 fF, not to
+the 2 fF aimed at. About 2.0 fF of the rest is the seven units' own
+top-to-bottom fringe, 1.2 to 1.7 fF the met4 strap along the column and
+1.9 fF the 16 um met2 track to the input pair, most of it fringe to the
+substrate (``signoff extract signoff/pixel.toml pixel``). Going lower
+means moving the O-N short and the input pair beside the capacitor column.
+That redraw was left for the tiled pixel, and the 2 fF aim stands in
+signoff/pending.
+
+The closed-loop gain G - 1 read from the ridge and valley ends is about
+15 % below (C1 + C_N)/C2, because the OTA's loop gain falls where the
+output nears M2's and M4's edges, so the row closed_loop_gain of the drawn
+pixel cannot be centred on 7 with a 10 % band. Its band was set at 5.9 to
+6.6, inside the 5.4 to 6.6 it had with six units, which one unit more or
+less leaves (5.54 to 5.57 with a unit missing, ``signoff run
+signoff/pixel.toml``). With N's wiring deleted from the netlist the gain
+read 5.72 to 5.93, a wider spread over the corners than 6.27 to 6.32 with
+it, because a fixed capacitance on N weighs more when the MIMs are low.
+
+32. Read switch in a well of its own
+------------------------------------
+
+The read switch's PMOS halves had their bulk on vdd, and near 0.86 V at
+slow_cold their body effect left the switch at 366 kOhm against 100 kOhm.
+They now sit in a well (rw) tied to O through two long PMOS in series while
+the pixel is selected and to vdd while it is idle, at the same widths, so
+the idle pixels leak as before. The switch reads 76.6 kOhm at slow_cold
+(switches bench). A single 0.42/0.15 tie to O leaked enough at fast_hot to
+lift the idle outputs to 1.87 V and the column line with them, so the tie
+is two 0.42/1 devices in series (records in doc/attempts, read switch,
+attempt 1).
+
+33. A new select opened the short for half a clock
+--------------------------------------------------
+
+With fb rising on the falling edge of the boundary clock, a pixel selected
+10 to 30 ns into that clock saw the fb line still low, so its gate cell
+opened the O-N short and switched its output well to vdd for about 50 ns.
+The replica's output then stood 0.33 V above its well at slow_cold, against
+the 0.3 V row junction_forward_bias (pixel_read). fb now rises on the edge
+that starts the row, before any select can move, and to keep neighbouring
+phase edges half a clock apart amp falls half a clock after the strobe
+rises instead of on that edge. The comparator still decides 5 clocks after
+amp rises. The worst forward bias is 0.20 V.
+
+34. DC sweeps with the comparator in the circuit
+------------------------------------------------
+
+The pixel_read and window benches drive their pixels through the column's
+line drivers and gate cells and load the column line with the comparator.
+Their DC sweeps of a unity-gain pixel then started dynamic gmin stepping at
+every point, and each bench took 8 to 14 minutes of CPU instead of one.
+Without the comparator, or with ngspice in its default compatibility mode,
+the same sweep ran in seconds; the comparator's latch, which keeps two
+stable states while the strobe is low, was the cause, and holding the
+strobe high did not help. Both benches now find the window edges by
+bisection on single operating points (14 for an edge, 0.06 mV apart), and
+the transient and the operating points are separated by ``reset``, which
+drops the solver state of one analysis before the next. A DC sweep run
+after the transient without it was as slow again.
+
+35. Drift of the floating share node under the trapezoidal rule
+---------------------------------------------------------------
+
+On the column core the valley's P drifted down by 0.9 mV/us during the
+window bench's 10 us share at slow_cold, and by 1.3 mV/us with a 2 ns
+maximum step, together with the shield, O and the tail node. P floats in
+share inside the shield's positive loop, and the drift changed with the
+step size and with the kit cells' line drivers in place of ideal ones,
+which only change the time steps. Under the Gear method it settles within
+0.94 mV of its 10 us level and no longer depends on the step, so the
+window bench integrates with Gear. share_settling reads 0.944 mV against
+1 mV at slow_cold.
+
+36. Spread rows on the margin deck's samples
+--------------------------------------------
+
+The pixel rows now run on the column core (bias, line drivers, replica,
+comparator and two pixels), which costs about 40 s of CPU a run against
+about 15 s for the old three-pixel bench. Twenty mismatch samples at three
+corners would have cost 40 CPU-minutes. The spread rows take the ridge,
+valley and replica levels of the margin deck's own samples instead, which
+read them on the trimmed short column under the controller, so they cost
+nothing more.
+
+37. Replica spread over the corners with the wider span
+-------------------------------------------------------
+
+With the wider reference span and the seventh C1 unit the replica sat at
+-55.4 and +41.2 mV from midway at slow_cold and fast_hot (swing bench).
+Its MIM load follows the capacitance corner together with C_X while a
+finger does not, so the spread grows with the swing. Resizing the MIM from
+2.57 to 2.545 um centred it at -51.1 and +52.1 mV, still beyond the
++-40 mV row, which stays open with its attempts in doc/attempts.
