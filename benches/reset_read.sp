@@ -69,7 +69,7 @@ cbit bit 0 5f
 .meas tran replica_b find v(xcol.xpair.col) when v(xcol.xpair.xcore.strobe_line)={vdd/2} rise=13
 
 * the held pixel never joins the replica on the column line
-.meas tran overlap_rep max par('min(v(xcol.xpair.s1), v(xcol.xpair.xcore.sr))') from={first} to={first2+2*row}
+.meas tran overlap_rep max par('min(v(xcol.xpair.s1), v(xcol.xpair.sr))') from={first} to={first2+2*row}
 .meas tran row_en_trim max v(row_en) from={release2} to={first2-tclk}
 
 * bits of the rows after the retrim
@@ -83,7 +83,7 @@ cbit bit 0 5f
 .meas tran read_errors param='(bit_ridge > vdd/2 ? 0 : 1) + (bit_valley > vdd/2 ? 1 : 0)'
 .meas tran failures param='(abs(first_code - retrim_code) <= 1 ? 0 : 1) + (overlap_rep > vdd/2 ? 1 : 0) + (row_en_trim > vdd/2 ? 1 : 0) + (abs(trim_done_at - first2) < 20n ? 0 : 1) + read_errors'
 
-.save v(bit) v(trim_done) v(row_en) v(xcol.xpair.s1) v(xcol.xpair.xcore.sr) v(xcol.xpair.col) v(xcol.xpair.xcore.strobe_line)
+.save v(bit) v(trim_done) v(row_en) v(xcol.xpair.s1) v(xcol.xpair.sr) v(xcol.xpair.col) v(xcol.xpair.xcore.strobe_line)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .tran 2n {first2+2*row+4*tclk} 0 10n
 

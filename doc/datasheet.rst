@@ -373,8 +373,9 @@ signoff/comparator.toml). The cells are given in the following table.
    * - pixel
      - 50.8 x 50.8 um
      - 40 um met5 plate, met4 shield, grounded via wall from met1 to met5;
-       input pair A B B A and mirror A A B B B B A A with dummies; C1 and C2
-       units in one column beside the plate, C_X in the top strip
+       input pair A B B A and mirror A A B B B B A A with dummies; seven C1
+       units and C2 in one column beside the plate, C2 in the middle, C_X
+       in the top strip; read-switch PMOS in a well of their own
    * - comparator
      - 71.6 x 25.3 um
      - preamplifier pair common-centroid with interleaved loads and
@@ -399,10 +400,11 @@ the CI run of commit 119448e, where every one was caught.
      - Slip
      - Caught by
    * - c1_unit_missing (pixel configuration)
-     - one of the six C1 units left out of the pixel, in the schematic and
-       the layout alike, so LVS still matches; G falls by a seventh and
-       moves the model's gain parameter and the swing
-     - closed_loop_gain, 4.83 to 5.18 over the corners against its floor of 5.4
+     - one of the seven C1 units left out of the pixel, in the schematic
+       and the layout alike, so LVS still matches; G - 1 falls by about a
+       seventh and moves the model's gain parameter and the swing
+     - closed_loop_gain, 5.53 to 5.56 over the corners against its floor
+       of 5.9 (``signoff run signoff/pixel.toml`` on commit 00362f0)
    * - dac_end_short (column configuration)
      - the bottom end of the DAC string drawn as 31 units instead of 31.5
      - dac_code0, -4.84 to -5.86 mV against +-1 mV

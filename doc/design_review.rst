@@ -158,6 +158,129 @@ with its figure.
        junction in the pixel over its row: 0.11 V worst (slow_cold) against
        0.3 V; before the fix about 0.48 V at typical.
 
+1.1 Second revision
+-------------------
+
+A review of the landed column (commit ce5ce3a) found the cases S1 to S5,
+and the plan of the second revision was reviewed in turn (R2-1 to R2-6).
+They are listed in the following table. Unless a figure says otherwise it
+comes from ``signoff run signoff/madcap.toml`` on commit 00362f0, which
+simulates the extracted pixel and comparator, and the pixel rows from
+``signoff run signoff/pixel.toml`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - S1
+     - The stretch swing (600 mV) was missed at every corner, 496.9 mV at
+       slow_cold.
+     - stretch row
+     - Reference taps widened to 0.700, 0.600 and 0.382 VDD, a seventh C1
+       unit, and vr set on the column's own levels (S4, R2-2).
+     - swing_stretch met at every corner: 707 mV at slow_cold (57 mV over
+       the 650 mV aim), 765 and 809 mV at typical and fast_hot. read with 0
+       errors at every corner, trim_margin 292 mV and trim_code_room 16
+       codes worst of 60 samples.
+   * - S2
+     - The share switch's turn-off charge landed on P while N still
+       followed it through the O-N short, moving the output centre from
+       0.68 VDD at slow_cold to 0.58 VDD at fast_hot.
+     - costs margin
+     - The short and the shield switch moved to a line of their own (fb),
+       which opens on the rising edge of clock 9, half a clock before share
+       falls. fb closes on the edge that starts the next row, before a
+       select can move, and amp falls half a clock after the strobe
+       (design notes, section 33).
+     - logic_bench (0 of 211,012 checks failed) and ctrl_tb check the new
+       edges and their spacing; ctrl (fb width 1125 ns). The centre now
+       moves from 0.63 to 0.56 VDD, the rest being C_X's capacitance
+       corner, which a finger does not follow.
+   * - S3
+     - The drawn gain rested on 8.97 fF of wiring from N to vss.
+     - costs margin
+     - Seven C1 units; the vss roof and guard over N removed (5.88 fF left,
+       listed as pixel_n_wiring, design notes, section 31); C_N printed
+       beside the gain.
+     - pixel_gain: closed_loop_gain 6.27 to 6.32 in a 5.9 to 6.6 band that
+       one unit more or less leaves (5.53 to 5.56 with the planted fault);
+       cn_ff printed.
+   * - S4
+     - pixel_read and window drove the switch gates from bench sources and
+       loaded col with estimates, 40 to 103 mV from the column's levels.
+     - costs margin
+     - Both benches drive the pixels through the column core's line
+       drivers, gate cells and comparator (column_pair), with V_dsat read
+       from single drawn fingers. Stability also at the ridge and valley
+       output levels. The comparator bench's inn is fed through 366 kOhm.
+       A switch parks the column line at vpre while no select is high.
+     - ridge_m2_headroom 0.113 V (fast_hot), valley_m4_headroom 0.159 V
+       (slow_cold), gain_phase_margin 94.5 deg worst of three levels,
+       read 0 errors.
+   * - S5
+     - buffer_tracking and switch_read had no three valid recorded
+       attempts.
+     - records
+     - Three attempts each, as patches with their runs (doc/attempts).
+       The read switch's first attempt, a well of its own, met the row and
+       was adopted (design notes, section 32).
+     - switch_read 76.6 kOhm at slow_cold. buffer_tracking 3.15 to
+       3.66 mV, out of reach with its attempts, listed.
+   * - R2-1
+     - The replica's spread over the capacitance corners grows with the
+       swing beyond +-40 mV.
+     - own row
+     - The stretch row first. MIM resized to 2.545 um to centre the
+       spread; three recorded attempts (doc/attempts, replica midway).
+     - replica_midway -50.8 and +47.4 mV at slow_cold and fast_hot,
+       listed. At the crossings with the MIMs high and low (pixel_read,
+       ``signoff sim`` on the crossings configuration) -70 and +36 mV.
+       trim_margin 292 mV worst.
+   * - R2-2
+     - vr equalised on a bench with ideal gate drive misplaces the
+       column's headroom.
+     - costs margin
+     - vr set on the column-driven pixel_read, so the ridge's M2 headroom
+       at fast_hot equals the valley's M4 headroom at ff, 1.98 V, 105 C
+       with the MIMs high, the worst crossing.
+     - ridge_m2_headroom 0.113 V at fast_hot; valley_m4_headroom 0.159 V
+       at slow_cold and 0.116 V at that crossing.
+   * - R2-3
+     - The capacitor column cannot move under the shield without loading
+       N.
+     - layout
+     - The column stays beside the plate's west edge.
+     - pixel.toml SIGNOFF PASS on the redrawn cell; plate 120.4 fF to the
+       shield, shield 27.8 fF and plate 10.0 fF to vss, N 5.88 fF to vss
+       (``signoff extract``).
+   * - R2-4
+     - A margin deck on the full extracted column would cost more than all
+       of CI.
+     - CI time
+     - The margin deck keeps its short column.
+     - CPU time of the column deck and of a margin sample in the CI run
+       named in the README.
+   * - R2-5
+     - The wider span costs window and share settling.
+     - costs margin
+     - vx raised from the planned 0.37 to 0.382 VDD, which also buys the
+       crossing headroom of R2-2.
+     - window_floor 45.6 mV, window_ceiling 71.1 mV, share_settling
+       0.92 mV, all at slow_cold; swing as in S1.
+   * - R2-6
+     - Share falling and amp rising on one edge breaks the 62.5 ns
+       spacing.
+     - minor
+     - fb at the rising edge of clock 9, share at its falling edge, amp at
+       the rising edge of clock 10; amplify holds 5 clocks to the strobe.
+     - logic_bench and ctrl_tb; dac_settle 394 ns worst (slow_cold) against
+       875 ns; read 0 errors at every corner.
+
 2. Crossings
 ============
 

@@ -1,37 +1,38 @@
 # MADCAP capacitive fingerprint read-out column
 
-MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, supplied at 1.62 to 1.98 V over -40 to 105 C. Sixteen pixels and one replica pixel share a column line, a column bias, a 6-bit threshold DAC and a comparator. Each pixel senses the finger by charge sharing on its top-metal plate. Its own five-transistor OTA first runs as a unity-gain buffer that drives a shield plate beneath the sense plate, so the plate-to-shield capacitance carries no charge, and is then switched into a capacitive gain stage of gain 7 that widens the ridge-to-valley swing before the comparator decides. At power-up a successive-approximation search in the controller sets the DAC code against the replica pixel, whose MIM load places it midway between the ridge and valley levels. The technique follows the charge-sharing pixel with parasitic cancellation of Nam, Jung and Lee, "Design and Implementation of 160x192 pixel array capacitive type fingerprint sensor" (section 2).
+MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, supplied at 1.62 to 1.98 V over -40 to 105 C. Sixteen pixels and one replica pixel share a column line, a column bias, a 6-bit threshold DAC and a comparator. Each pixel senses the finger by charge sharing on its top-metal plate. Its own five-transistor OTA first runs as a unity-gain buffer that drives a shield plate beneath the sense plate, so the plate-to-shield capacitance carries no charge, and is then switched into a capacitive gain stage of gain 8 that widens the ridge-to-valley swing before the comparator decides. At power-up a successive-approximation search in the controller sets the DAC code against the replica pixel, whose MIM load places it midway between the ridge and valley levels. The technique follows the charge-sharing pixel with parasitic cancellation of Nam, Jung and Lee, "Design and Implementation of 160x192 pixel array capacitive type fingerprint sensor" (section 2).
 
 ```
  clk, rst_n ──► column_ctrl (SystemVerilog in ngspice through d_cosim)
-                 │ pre share amp strobe sel_rep row_en code[5:0]   ▲ bit
+                 │ pre share amp fb strobe sel_rep row_en code[5:0] ▲ bit
                  ▼ kit line drivers                                 │
  sel[15:0] ──► kit gates (AND row_en, park) ──► pixel 0..15 ─┐      │
                                                  replica ────┼ col ─► comparator ─► bit
- iref ──► column_bias ── vbn vcn vpre vx vr vbp              │        ▲ vth
+                         park to vpre while no select is high ┘        ▲ vth
+ iref ──► column_bias ── vbn vcn vpre vx vr vbp
                                           dac (126-unit res_high_po string, 0.25..0.75 VDD)
 ```
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. Its tables are generated from the CI run of commit 119448e in a clean clone by `make datasheet`. The main figures of that run are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
+The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. The main figures of `signoff run signoff/madcap.toml` on commit 00362f0 are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Ridge-to-valley swing at the comparator input | 600 mV | 497 mV | 620 mV | at least 350 mV (stretch 600 mV) |
-| 16-pixel pattern after trim, pixel errors (trimmed code) | 0 (47) | 0 (51) | 0 (42) | 0 |
+| Ridge-to-valley swing at the comparator input | 765 mV | 707 mV | 809 mV | at least 350 mV (stretch 600 mV) |
+| 16-pixel pattern after trim, pixel errors | 0 | 0 | 0 | 0 |
 | Row read, precharge to latched bit | | 1.69 us | | at most 5 us (stretch 2 us) |
-| Column supply current over a row cycle | 21.4 uA | | | at most 60 uA |
-| Trim margin, worst of 20 mismatch samples | 277 mV | 193 mV | 269 mV | at least 100 mV |
-| Trimmed code from either end, worst of 20 | 14 | 10 | 19 | at least 2 codes |
-| Buffer and gain-mode phase margins | 78.6, 94.3 deg | 78.1, 94.2 deg | 78.6, 95.4 deg | at least 55 deg |
-| Model against transistors on the swing | 1.3 % | 0.6 % | 4.3 % | within 10 % |
+| Column supply current over a row cycle | 21.6 uA | | | at most 60 uA |
+| Trim margin, worst of 20 mismatch samples a corner | | 292 mV | | at least 100 mV |
+| Trimmed code from either end, worst of 60 samples | 16 | | | at least 2 codes |
+| Buffer and gain-mode phase margins, worst | | 94.5 deg (gain) | 78.6 deg (buffer) | at least 55 deg |
+| Model against transistors on the swing, worst | | | 6.25 % | within 10 % |
 | Trim logic: bench failures, unknown outputs after reset | 0, 0 | | | 0 |
-| Trim logic routed: violations, setup and hold slack (slow and fast Liberty, 5 % derate) | 0, 8.28 ns, 0.110 ns | | | 0, at least 0 |
+| Trim logic routed: violations, setup and hold slack (slow and fast Liberty, 5 % derate) | 0, 7.85 ns, 0.113 ns | | | 0, at least 0 |
 
-Two own rows from the plan's budgets stay unmet with three recorded attempts each (doc/attempts): the buffer's tracking error (2.6 to 2.8 mV against 1 mV) and the read switch at slow_cold (366 kOhm against 100 kOhm). The column reads with no error at every corner. They stand in signoff/pending, which CI prints.
+Two own rows stay unmet with three recorded attempts each (doc/attempts) and stand in signoff/pending, which CI prints: the buffer's tracking error (3.2 to 3.7 mV against 1 mV) and the replica's distance from midway (-50.8 and +47.4 mV at slow_cold and fast_hot against +-40 mV), which the wider swing costs. The read switch now meets its 100 kOhm at slow_cold (76.6 kOhm) with its PMOS in a well of their own. The column reads with no error at every corner.
 
-The last `.ci/run`, of commit 9e06fc8 in a clean clone, took 22.0 minutes of wall time on 8 cores and 165 CPU-minutes in all (user and system time of the run), against 30 minutes and 200 CPU-minutes, and gave the same figures as the run of 119448e in every row of the three configurations. The longest runs were the column deck (711 to 767 s of CPU a corner) and the 60 margin samples (78 to 81 s each on average, 99 s at most), measured while CI loaded all 8 cores.
+CI_TIME_PARAGRAPH
 
 ## 2. Set-up and use
 
@@ -53,42 +54,46 @@ The blocks and their ports are given in the following table. Buses are spelled n
 
 | Block | File | Ports |
 |---|---|---|
-| pixel | cells/pixel.spice | vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b vbn vcn vpre vx vr od o n x shield |
-| replica | cells/replica.spice | vdd vss col sel sel_b pre pre_b share share_b amp amp_b vbn vcn vpre vx vr |
+| pixel | cells/pixel.spice | vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b fb fb_b vbn vcn vpre vx vr od o n x shield |
+| replica | cells/replica.spice | vdd vss col sel sel_b pre pre_b share share_b amp amp_b fb fb_b vbn vcn vpre vx vr |
 | column_bias | cells/column_bias.spice | vdd vss iref vbn vcn vbp vpre vx vr |
 | comparator | cells/comparator.spice | vdd vss inp inn clk vbp bit bit_b |
 | dac | cells/dac.spice | vdd vss code0..code5 code_b0..code_b5 out |
-| column | cells/column.spice | vdd vss iref plate0..15 sel0..15 row_en pre share amp strobe sel_rep code0..code5 bit |
-| column_short | cells/column.spice | vdd vss iref plate0 plate1 sel0 sel1 row_en pre share amp strobe sel_rep code0..code5 bit |
-| controller | cells/madcap.spice | vdd vss clk rst_n bit pre share amp strobe sel_rep row_en code0..code5 trim_done row_start |
-| column_ctrl | rtl/column_ctrl.sv | clk rst_n comp_bit pre share amp strobe sel_rep row_en code[5:0] trim_done row_start |
+| column | cells/column.spice | vdd vss iref plate0..15 sel0..15 row_en pre share amp fb strobe sel_rep code0..code5 bit |
+| column_short | cells/column.spice | vdd vss iref plate0 plate1 sel0 sel1 row_en pre share amp fb strobe sel_rep code0..code5 bit |
+| column_pair | cells/column.spice | vdd vss iref plate0 plate1 sel0 sel1 row_en pre share amp fb strobe sel_rep vth bit |
+| controller | cells/madcap.spice | vdd vss clk rst_n bit pre share amp fb strobe sel_rep row_en code0..code5 trim_done row_start |
+| column_ctrl | rtl/column_ctrl.sv | clk rst_n comp_bit pre share amp fb strobe sel_rep row_en code[5:0] trim_done row_start |
 | madcap | cells/madcap.spice | vdd vss iref plate0..15 sel0..15 clk rst_n bit trim_done row_start |
 
-The pixel's od (OTA output) and o (the node of C2, the switches and the read switch) are joined by every user except the stability testbench, which breaks the loop there; n, x and shield are brought out for the pixel testbenches. column_short holds the bias, line drivers, replica, DAC and comparator of the column with two of its pixels, and the other fourteen as their read-switch junctions and line loads; the mismatch testbenches use it. The controller's comparator input is named comp_bit because bit is a reserved word in SystemVerilog. The top level has a row_start output that is high for the boundary clock of every row. The selects must change, and bit must be sampled, in that clock.
+The pixel's od (OTA output) and o (the node of C2, the switches and the read switch) are joined by every user except the stability testbench, which breaks the loop there; n, x and shield are brought out for the pixel testbenches. column_short holds the bias, line drivers, replica, DAC and comparator of the column with two of its pixels, and the other fourteen as their read-switch junctions and line loads; the mismatch testbenches use it. column_pair is the same without the DAC, whose threshold comes in on vth, so that the pixel testbenches can take operating points quickly. The controller's comparator input is named comp_bit because bit is a reserved word in SystemVerilog. The top level has a row_start output that is high for the boundary clock of every row. The selects must change, and bit must be sampled, in that clock.
 
 ## 4. Timing
 
-The clock runs at 8 MHz. A row is 16 clocks, given in the following table. Each phase line falls on a rising clock edge and the next one rises on the following falling edge, so neighbouring phases are 62.5 ns apart.
+The clock runs at 8 MHz, and a row is 16 clocks. The controller's phase lines move on the clock edges given in the following table, so that neighbouring phase edges are at least 62.5 ns apart.
 
-| Clocks | Phase |
-|---|---|
-| 0 | boundary (row_start high, selects change, bit sampled) |
-| 1 to 2 | precharge |
-| 3 to 8 | share |
-| 9 to 15 | amplify, strobe high in clock 15 |
+| Line | Rises | Falls |
+|---|---|---|
+| fb (feedback short and shield drive closed) | rising edge of clock 0 | rising edge of clock 9 |
+| pre | falling edge in clock 1 | rising edge of clock 3 |
+| share | falling edge in clock 3 | falling edge in clock 9 |
+| amp | rising edge of clock 10 | falling edge in clock 15 |
+| strobe | rising edge of clock 15 | rising edge of the next clock 0 |
+
+Clock 0 is the boundary: row_start is high, the selects change and bit is sampled. fb is high by then, so a newly selected pixel starts its row with its feedback short closed. While no select is high, the replica's included, the column line is parked at vpre.
 
 After rst_n rises, the controller leaves reset on the second rising edge, waits 16 clocks for the bias, and makes six replica reads, one row each. trim_done rises on the 114th rising edge, which is also the first boundary of a pixel row, and row_en follows on the falling edge half a clock later, after sel_rep has fallen.
 
 ## 5. Layout
 
-The pixel and the comparator are drawn by Magic Tcl scripts from the kit's device generators (layout/pixel.tcl, layout/comparator.tcl); `make layout` writes their GDS into build/layout/. Each signs off alone in a configuration of kind analog (signoff/pixel.toml, signoff/comparator.toml): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and one row on the block alone, the buffer's unity-gain tracking slope (at least 0.98) and the preamplifier gain (at least 8). The cells are given in the following table.
+The pixel and the comparator are drawn by Magic Tcl scripts from the kit's device generators (layout/pixel.tcl, layout/comparator.tcl); `make layout` writes their GDS into build/layout/. Each signs off alone in a configuration of kind analog (signoff/pixel.toml, signoff/comparator.toml): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and rows on the block alone: the pixel's unity-gain tracking slope (at least 0.98) and closed-loop gain G - 1 (5.9 to 6.6, so that one C1 unit more or less fails), and the preamplifier gain (at least 8). The cells are given in the following table.
 
 | Cell | Size | Layout | Own row, extracted: typical, slow_cold, fast_hot |
 |---|---|---|---|
-| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; C1 and C2 units in one column beside the plate with C2 among them and dummies at the ends, C_X in the top strip | tracking slope 0.988, 0.985, 0.989 |
+| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; seven C1 units and C2 in one column beside the plate with C2 in the middle and dummies at the ends, C_X in the top strip; read-switch PMOS in a well of their own | tracking slope 0.988, 0.985, 0.989; gain 6.32, 6.31, 6.27 |
 | comparator | 71.6 x 25.3 um | preamplifier pair common-centroid, its loads interleaved with dummies, StrongARM symmetric, SR latch beside it | preamplifier gain 12.35, 14.30, 10.17 |
 
-Both extracted netlists are simulated in the column. The extracted plate came out at about 120 fF to the shield, 36 fF from shield to vss and 10.3 fF from plate to vss (schematic estimates 135, 60 and 5 fF), from `signoff extract signoff/pixel.toml pixel`. The MIM column stands in the strip between the plate and the wall, so the summing node N sees only 0.41 fF of the plate and 0.32 fF of the shield (Design notes, section 20).
+The own-row figures come from `signoff run signoff/pixel.toml` and `signoff run signoff/comparator.toml` on commit 00362f0. Both extracted netlists are simulated in the column. The extracted plate came out at 120.4 fF to the shield, the shield at 27.8 fF to vss and the plate at 10.0 fF to vss, and N at 5.88 fF to vss (from `signoff extract signoff/pixel.toml pixel` on the same commit). The MIM column stands in the strip between the plate and the wall, so N sees only 0.39 fF of the plate and 1.80 fF of the shield (Design notes, sections 20 and 31).
 
 ![pixel layout](doc/pixel_layout.png)
 ![comparator layout](doc/comparator_layout.png)
