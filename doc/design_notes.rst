@@ -177,7 +177,8 @@ pixels' off switches then leaked enough to pull the column line: the swing
 bench read 408 mV and the replica 155 mV from midway, and the nominal
 margin sample made a read error. The 2/0.15 and 6/0.15 switch was kept.
 With it the column line still settles within the amplify phase, and the
-column reads with no error at all three corners. The row stays open.
+column reads with no error at all three corners. The row was met later at
+the same widths by a well of its own for the PMOS halves (section 32).
 
 20. Extracted pixel: summing-node and sharing-node wiring
 ---------------------------------------------------------
