@@ -163,7 +163,7 @@ trim_done rises on the 114th rising edge, which is also the first boundary
 of a pixel row, and row_en follows on the falling edge half a clock later.
 The code is held until the next reset. A row read from precharge to the
 latched bit takes 1.69 us at slow_cold (column bench, CI run of commit
-119448e, extracted pixel and comparator), against the specification's 5 us.
+2e297d8, extracted pixel and comparator), against the specification's 5 us.
 
 4. Operating conditions
 =======================
@@ -216,13 +216,14 @@ the model with the transistor column at the same corner.
 .. include:: figures_table.rst
 
 The figures that miss their rows are listed in signoff/pending with their
-attempts: the buffer's tracking error (about 2.7 mV against 1 mV, set by
-the OTA's loop gain of 80 to 95) and the read switch's on-resistance at
-slow_cold (366 kOhm against 100 kOhm; the column line settles and reads
-with no error at every corner). Both are own rows from the plan's budgets,
-not rows of the specification, and each has three recorded attempts
-(doc/attempts) that show it out of reach with these devices. The stretch
-swing of 600 mV is met at fast_hot only.
+attempts: the buffer's tracking error (3.2 to 3.7 mV against 1 mV, set by
+the OTA's loop gain of 44 to 74) and the replica's distance from midway
+(about -51 and +47 mV at slow_cold and fast_hot against +-40 mV, because
+its MIM load follows the capacitance corner with C_X while a finger does
+not). Both are own rows from the plan's budgets, not rows of the
+specification, and each has three recorded attempts (doc/attempts) that
+show it out of reach with this OTA and a MIM-loaded replica at the stretch
+swing. The stretch swing of 600 mV is met at every corner.
 
 5.1 Levels on the column line
 -----------------------------
@@ -293,7 +294,8 @@ slow_cold and fast_hot are shown below, left to right.
 
 The pixel errors against the pattern at each corner are given in the
 following table (``make array`` on the parameters of the CI run of
-commit 119448e).
+commit 119448e, before the second revision; it was not rerun on this
+revision).
 
 .. list-table::
    :header-rows: 1
@@ -339,22 +341,21 @@ results are given in the following table.
      - slow
      - fast
    * - Worst setup slack
-     - 8.28 ns
-     - 9.27 ns
+     - 7.85 ns
+     - 9.19 ns
    * - Worst hold slack
-     - 0.167 ns
-     - 0.110 ns
+     - 0.172 ns
+     - 0.113 ns
    * - Power, the flow's report at its default activity (estimate)
-     - 15.8 uW
-     - 26.7 uW
+     - 19.5 uW
+     - 32.7 uW
 
-The routed block has no DRC violation from the router, 29 flip-flops and
-192 cells, 46 of them taps, 1,460 um2 of cells in a 3,416 um2 core (43 % use)
-and an 80 x 80 um die. The clock is 8 MHz, and every output must settle
+The routed block has no DRC violation from the router, in an 80 x 80 um
+die. The clock is 8 MHz, and every output must settle
 within 10 ns of the edge that launches it, because neighbouring phases are
 only 62.5 ns apart at the analog switches. comp_bit is given half a clock
-after the strobe. The figures come from the CI run of commit 119448e (flow bench and the flow's own
-reports in build/flow).
+after the strobe. The figures come from the CI run of commit 2e297d8 in a clean clone (flow
+bench and the flow's own reports in build/flow).
 
 8. Layout
 =========
@@ -391,7 +392,7 @@ signoff/comparator.toml). The cells are given in the following table.
 Four slips that a designer could make are planted as patches on a copy
 of the project by the sign-off run, and each must fail a check that passes
 without it. They are given in the following table, with the figures of
-the CI run of commit 119448e, where every one was caught.
+the CI run of commit 2e297d8 in a clean clone, where every one was caught.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +405,7 @@ the CI run of commit 119448e, where every one was caught.
        and the layout alike, so LVS still matches; G - 1 falls by about a
        seventh and moves the model's gain parameter and the swing
      - closed_loop_gain, 5.53 to 5.56 over the corners against its floor
-       of 5.9 (``signoff run signoff/pixel.toml`` on commit 00362f0)
+       of 5.9
    * - dac_end_short (column configuration)
      - the bottom end of the DAC string drawn as 31 units instead of 31.5
      - dac_code0, -4.84 to -5.86 mV against +-1 mV
@@ -425,7 +426,9 @@ Hz to 1 GHz, with the bias resistors on N standing in for the charge that
 the feedback short leaves there, and adds the charge sampled on P and X at
 the ends of precharge and share, taken as 2 kT / (C_P + C_X) at P for a
 valley and multiplied by G. The comparator's own noise is not included.
-The results are given in the following table (the CI run of commit 119448e).
+The results are given in the following table (the CI run of commit 119448e,
+before the second revision; these estimates were not rerun on this
+revision).
 
 .. list-table::
    :header-rows: 1

@@ -451,3 +451,19 @@ Its MIM load follows the capacitance corner together with C_X while a
 finger does not, so the spread grows with the swing. Resizing the MIM from
 2.57 to 2.545 um centred it at -51.1 and +52.1 mV, still beyond the
 +-40 mV row, which stays open with its attempts in doc/attempts.
+
+38. Simulation time after the second revision
+---------------------------------------------
+
+The clean-clone CI run of commit 2e297d8 took 48 minutes and 332
+CPU-minutes, against 22 minutes and 165 CPU-minutes before the second
+revision. A margin sample took 238 s of CPU on average against 78 to 81 s,
+and the column deck 1212 to 1266 s a corner against 711 to 767 s. Run side
+by side on the same loaded machine, the nominal margin deck of commit
+ce5ce3a took 225 s and that of this revision 288 s, with 12 % more Newton
+iterations (55,377 against 49,316) and 15 % more load time an iteration,
+from the fb gate cells, the park switch and the read-switch well. Most
+time steps fall in the tens of picoseconds after each clock edge, and
+slower bridge edges in the controller's wrapper (1 ns instead of 100 ps)
+did not change their number. The rest of the growth in CI is not
+explained yet, and the overrun stands in signoff/pending.

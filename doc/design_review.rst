@@ -164,7 +164,8 @@ with its figure.
 A review of the landed column (commit ce5ce3a) found the cases S1 to S5,
 and the plan of the second revision was reviewed in turn (R2-1 to R2-6).
 They are listed in the following table. Unless a figure says otherwise it
-comes from ``signoff run signoff/madcap.toml`` on commit 00362f0, which
+comes from ``signoff run signoff/madcap.toml`` in the CI run of commit 2e297d8
+in a clean clone (the same figures as on commit 00362f0), which
 simulates the extracted pixel and comparator, and the pixel rows from
 ``signoff run signoff/pixel.toml`` on the same commit.
 

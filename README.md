@@ -15,7 +15,7 @@ MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, suppl
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. The main figures of `signoff run signoff/madcap.toml` on commit 00362f0 are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
+The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. The main figures of the CI run of commit 2e297d8 in a clean clone (`signoff run signoff/madcap.toml`) are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The datasheet (doc/datasheet.rst) gives every row of the specification and every
 
 Two own rows stay unmet with three recorded attempts each (doc/attempts) and stand in signoff/pending, which CI prints: the buffer's tracking error (3.2 to 3.7 mV against 1 mV) and the replica's distance from midway (-50.8 and +47.4 mV at slow_cold and fast_hot against +-40 mV), which the wider swing costs. The read switch now meets its 100 kOhm at slow_cold (76.6 kOhm) with its PMOS in a well of their own. The column reads with no error at every corner.
 
-CI_TIME_PARAGRAPH
+The last `.ci/run`, of commit 2e297d8 in a clean clone with ../shared beside it and an empty HOME, passed and took 48.0 minutes of wall time on 8 cores and 331.6 CPU-minutes in all (user and system time of the run), against the 30 minutes and 200 CPU-minutes it must keep to. One stray simulation of an earlier experiment shared the machine during that run. The longest runs were the 60 margin samples (238 s of CPU each on average, 331 s at most) and the column deck (1212 to 1266 s a corner), against 78 to 81 s and 711 to 767 s before the second revision. The overrun stands in signoff/pending, and on a 2-core machine this run would not finish inside CI's 120 minutes.
 
 ## 2. Set-up and use
 
