@@ -455,10 +455,10 @@ finger does not, so the spread grows with the swing. Resizing the MIM from
 38. Simulation time after the second revision
 ---------------------------------------------
 
-The clean-clone CI run of commit 2e297d8 took 48 minutes and 332
+The clean-clone CI run of commit 70ee069 took 48 minutes and 349
 CPU-minutes, against 22 minutes and 165 CPU-minutes before the second
-revision. A margin sample took 238 s of CPU on average against 78 to 81 s,
-and the column deck 1212 to 1266 s a corner against 711 to 767 s. Run side
+revision. A margin sample took 234 s of CPU on average against 78 to 81 s,
+and the column deck 1256 to 1373 s a corner against 711 to 767 s. Run side
 by side on the same loaded machine, the nominal margin deck of commit
 ce5ce3a took 225 s and that of this revision 288 s, with 12 % more Newton
 iterations (55,377 against 49,316) and 15 % more load time an iteration,

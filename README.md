@@ -32,7 +32,7 @@ The datasheet (doc/datasheet.rst) gives every row of the specification and every
 
 Two own rows stay unmet with three recorded attempts each (doc/attempts) and stand in signoff/pending, which CI prints: the buffer's tracking error (3.2 to 3.7 mV against 1 mV) and the replica's distance from midway (-50.8 and +47.4 mV at slow_cold and fast_hot against +-40 mV), which the wider swing costs. The read switch now meets its 100 kOhm at slow_cold (76.6 kOhm) with its PMOS in a well of their own. The column reads with no error at every corner.
 
-The last `.ci/run`, of commit 2e297d8 in a clean clone with ../shared beside it and an empty HOME, passed and took 48.0 minutes of wall time on 8 cores and 331.6 CPU-minutes in all (user and system time of the run), against the 30 minutes and 200 CPU-minutes it must keep to. One stray simulation of an earlier experiment shared the machine during that run. The longest runs were the 60 margin samples (238 s of CPU each on average, 331 s at most) and the column deck (1212 to 1266 s a corner), against 78 to 81 s and 711 to 767 s before the second revision. The overrun stands in signoff/pending, and on a 2-core machine this run would not finish inside CI's 120 minutes.
+The last `.ci/run`, of commit 70ee069 in a clean clone with ../shared beside it and an empty HOME and nothing else running, passed and took 48.3 minutes of wall time on 8 cores and 348.7 CPU-minutes in all (user and system time of the run), against the 30 minutes and 200 CPU-minutes it must keep to. An earlier clean-clone run of 2e297d8 took 48.0 minutes and 331.6 CPU-minutes. The longest runs were the 60 margin samples (234 s of CPU each on average, 289 s at most) and the column deck (1256 to 1373 s a corner), against 78 to 81 s and 711 to 767 s before the second revision. The overrun stands in signoff/pending, and on a 2-core machine this run would not finish inside CI's 120 minutes.
 
 ## 2. Set-up and use
 
