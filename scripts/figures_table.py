@@ -90,6 +90,13 @@ SOURCES = {
 }
 
 
+# Words added to a locked row's title where the figure covers less than
+# the title says
+SCOPE = {
+    "supply_current": "controller logic not included (its flow estimate is in section 7)",
+}
+
+
 def worst(row, numbers):
     """The worst of a corner's values against the row's bound."""
     if "min" in row and "max" not in row:
@@ -210,7 +217,10 @@ def main(arguments):
             if sources == {"schematic"} or sources == {"configured"}:
                 source = SOURCES.get(bench, source)
             kind = "own" if row["own"] else ("stretch" if row.get("stretch") else "binding")
-            lines.append([f"{row.get('about', row['name'])} ({row['name']})", kind,
+            title = row.get("about", row["name"])
+            if row["name"] in SCOPE:
+                title = f"{title}, {SCOPE[row['name']]}"
+            lines.append([f"{title} ({row['name']})", kind,
                           limit_text(row), *cells, source or "none", status])
 
     header = ["Row", "Kind", "Limit", "typical", "slow_cold", "fast_hot", "Source", "Status"]

@@ -22,7 +22,7 @@ The datasheet (doc/datasheet.rst) gives every row of the specification and every
 | Ridge-to-valley swing at the comparator input | 765 mV | 707 mV | 809 mV | at least 350 mV (stretch 600 mV) |
 | 16-pixel pattern after trim, pixel errors | 0 | 0 | 0 | 0 |
 | Row read, precharge to latched bit | | 1.69 us | | at most 5 us (stretch 2 us) |
-| Column supply current over a row cycle | 21.6 uA | | | at most 60 uA |
+| Column supply current over a row cycle, controller logic not included (its flow estimate is in section 7 of the datasheet) | 21.6 uA | | | at most 60 uA |
 | Trim margin, worst of 20 mismatch samples a corner | | 292 mV | | at least 100 mV |
 | Trimmed code from either end, worst of 60 samples | 16 | | | at least 2 codes |
 | Buffer and gain-mode phase margins, worst | | 94.5 deg (gain) | 78.6 deg (buffer) | at least 55 deg |
