@@ -203,18 +203,24 @@ set model_swing [expr {1000.0 * ($model_valley - $model_ridge)}]
 set model_replica_mid [expr {1000.0 * ($replica_v - ($model_ridge + $model_valley) / 2.0)}]
 
 # ------------------------------------------------------------
-# Transistor read of the same pattern
+# Transistor read of the same pattern, in two frames
 # ------------------------------------------------------------
+# The swing deck reads pixels 0 to 3 once more in its second frame, and
+# the model is held to the worse of the two frames.
 stage_deck [file join $root benches swing.sp] swing.sp
 if {[catch {run_spice swing.sp} result]} {fail $result}
-if {[catch {swing::measure [file join $dir swing.dat] rvrvx} swing]} {
-    fail "swing: $swing"
+set errors {}
+foreach frame {1 2} pattern {rvrvxxxxxxxxxxxxxxxx xxxxxxxxxxxxxxxxrvrv} {
+    if {[catch {swing::measure [file join $dir swing.dat] $pattern} swing]} {
+        fail "swing: $swing"
+    }
+    set transistor_swing($frame) [dict get $swing ridge_valley_mv]
+    if {$transistor_swing($frame) <= 0.0} {
+        fail "the transistor valley does not read above the ridge in frame $frame"
+    }
+    lappend errors [expr {100.0 * abs($model_swing - $transistor_swing($frame)) / $transistor_swing($frame)}]
 }
-set transistor_swing [dict get $swing ridge_valley_mv]
-if {$transistor_swing <= 0.0} {
-    fail "the transistor valley does not read above the ridge"
-}
-set error [expr {100.0 * abs($model_swing - $transistor_swing) / $transistor_swing}]
+set error [tcl::mathfunc::max {*}$errors]
 
 # ------------------------------------------------------------
 # Read noise, estimate
@@ -231,7 +237,8 @@ set read_noise [expr {sqrt(pow([dict get $noise onoise_mv], 2) + pow(1000.0 * $s
 # ------------------------------------------------------------
 puts [format "swing_error_pct = %.3f" $error]
 puts [format "model_swing_mv = %.2f" $model_swing]
-puts [format "transistor_swing_mv = %.2f" $transistor_swing]
+puts [format "transistor_swing_mv = %.2f" $transistor_swing(1)]
+puts [format "transistor_swing_2_mv = %.2f" $transistor_swing(2)]
 puts [format "model_replica_mid_mv = %.2f" $model_replica_mid]
 puts [format "model_trim_code = %d" $trim_code]
 puts [format "model_bit_errors = %d" $bit_errors]

@@ -1,4 +1,4 @@
-MADCAP swing at the comparator input, phases from the bench
+MADCAP swing at the comparator input in two frames, phases from the bench
 * ------------------------------------------------------------
 * swing.sp   Ridge and valley levels on the column line
 * ------------------------------------------------------------
@@ -32,17 +32,41 @@ ramp   amp_src    amp    1k
 rfb    fb_src     fb     1k
 rstb   strobe_src strobe 1k
 
-* row selects: pixels 0 to 3, then the replica
-vsel0  sel0_src  0 pulse(0 {vdd} {first+0*row+10n} {edge} {edge} {row-edge} {100*row})
-vsel1  sel1_src  0 pulse(0 {vdd} {first+1*row+10n} {edge} {edge} {row-edge} {100*row})
-vsel2  sel2_src  0 pulse(0 {vdd} {first+2*row+10n} {edge} {edge} {row-edge} {100*row})
-vsel3  sel3_src  0 pulse(0 {vdd} {first+3*row+10n} {edge} {edge} {row-edge} {100*row})
+* row selects: pixels 0 to 3, the replica and pixels 4 to 14 make a
+* frame, and pixels 0 to 3 are read again in the next one
+.param frame={16*row}
+vsel0  sel0_src  0 pulse(0 {vdd} {first+0*row+10n} {edge} {edge} {row-edge} {frame})
+vsel1  sel1_src  0 pulse(0 {vdd} {first+1*row+10n} {edge} {edge} {row-edge} {frame})
+vsel2  sel2_src  0 pulse(0 {vdd} {first+2*row+10n} {edge} {edge} {row-edge} {frame})
+vsel3  sel3_src  0 pulse(0 {vdd} {first+3*row+10n} {edge} {edge} {row-edge} {frame})
 vrep   rep_src   0 pulse(0 {vdd} {first+4*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel4  sel4_src  0 pulse(0 {vdd} {first+5*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel5  sel5_src  0 pulse(0 {vdd} {first+6*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel6  sel6_src  0 pulse(0 {vdd} {first+7*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel7  sel7_src  0 pulse(0 {vdd} {first+8*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel8  sel8_src  0 pulse(0 {vdd} {first+9*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel9  sel9_src  0 pulse(0 {vdd} {first+10*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel10 sel10_src 0 pulse(0 {vdd} {first+11*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel11 sel11_src 0 pulse(0 {vdd} {first+12*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel12 sel12_src 0 pulse(0 {vdd} {first+13*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel13 sel13_src 0 pulse(0 {vdd} {first+14*row+10n} {edge} {edge} {row-edge} {100*row})
+vsel14 sel14_src 0 pulse(0 {vdd} {first+15*row+10n} {edge} {edge} {row-edge} {100*row})
 rsel0  sel0_src  sel0    1k
 rsel1  sel1_src  sel1    1k
 rsel2  sel2_src  sel2    1k
 rsel3  sel3_src  sel3    1k
 rrep   rep_src   sel_rep 1k
+rsel4  sel4_src  sel4    1k
+rsel5  sel5_src  sel5    1k
+rsel6  sel6_src  sel6    1k
+rsel7  sel7_src  sel7    1k
+rsel8  sel8_src  sel8    1k
+rsel9  sel9_src  sel9    1k
+rsel10 sel10_src sel10   1k
+rsel11 sel11_src sel11   1k
+rsel12 sel12_src sel12   1k
+rsel13 sel13_src sel13   1k
+rsel14 sel14_src sel14   1k
 ven    en_src    0 {vdd}
 ren    en_src    row_en  1k
 
@@ -55,7 +79,7 @@ rcode1 0 code1 1k
 rcode2 0 code2 1k
 rcode3 0 code3 1k
 
-* fingers: ridge, valley, ridge, valley, then valleys on the idle pixels
+* fingers: ridge, valley, ridge, valley, then valleys
 cf0  plate0  0 43f
 cf1  plate1  0 0.1f
 cf2  plate2  0 43f
@@ -73,18 +97,7 @@ cf13 plate13 0 0.1f
 cf14 plate14 0 0.1f
 cf15 plate15 0 0.1f
 
-* idle selects held low
-rsel4  sel4  0 1k
-rsel5  sel5  0 1k
-rsel6  sel6  0 1k
-rsel7  sel7  0 1k
-rsel8  sel8  0 1k
-rsel9  sel9  0 1k
-rsel10 sel10 0 1k
-rsel11 sel11 0 1k
-rsel12 sel12 0 1k
-rsel13 sel13 0 1k
-rsel14 sel14 0 1k
+* pixel 15 stays idle
 rsel15 sel15 0 1k
 
 xdut vdd 0 iref
@@ -100,6 +113,10 @@ xdut vdd 0 iref
 .meas tran ridge2_v   find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=3
 .meas tran valley3_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=4
 .meas tran replica_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=5
+.meas tran ridge0_2_v   find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=17
+.meas tran valley1_2_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=18
+.meas tran ridge2_2_v   find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=19
+.meas tran valley3_2_v  find v(xdut.col) when v(xdut.xcore.strobe_line)={vdd/2} rise=20
 .meas tran valley_share_p find v(plate1) at={first+row+share_off-5n}
 .meas tran vpre_v     find v(xdut.vpre) at={first+row+share_off-5n}
 .meas tran vth_v      find v(xdut.vth) at={first+row+share_off-5n}
@@ -107,7 +124,7 @@ xdut vdd 0 iref
 .meas tran bit_valley find v(xdut.xcore.bit_int) at={first+2*row-2n}
 
 .save v(vdd) v(xdut.col) v(xdut.xcore.strobe_line) v(plate1) v(xdut.vpre) v(xdut.vth) v(bit) v(xdut.xcore.bit_int)
-.tran 2n {first+5*row} 0 10n
+.tran 2n {first+frame+4*row} 0 10n
 
 .control
 set num_threads=1
