@@ -22,7 +22,7 @@ cvbn   vbn   0      400f
 * ------------------------------------------------------------
 rhi    vdd   on     1k
 rlo    0     off    1k
-xdut   vddd 0 plate col on off on off off on off on on off vbn vcn vpre vx vr o o n x shield pixel
+xdut   vddd 0 plate col on off on off off on off on on off on vbn vcn vpre vx vr o o n x shield pixel
 cfing  plate 0      0.1f
 ccol   col   0      85f
 

@@ -22,7 +22,7 @@ rlo    0     off    1k
 * N has no DC path in gain mode; 1 GOhm from O and 6 GOhm to a bench
 * level put O at 0.64 VDD. Their noise on N stands in for the charge
 * that the feedback short leaves on N when it opens.
-xpix   vdd 0 plate col on off off on off on on off off on
+xpix   vdd 0 plate col on off off on off on on off off on on
 +      vbn vcn vpre vx vr o o n x shield pixel
 cf     plate 0 0.1f
 ccol   col   0 125f

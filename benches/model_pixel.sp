@@ -62,8 +62,8 @@ cvpre vpre 0 90f
 cvx   vx   0 90f
 cvr   vr   0 90f
 xg    vdd 0 select vdd pre_b_line share_line amp_line fb_b_line
-+     s sb p pb h hb a ab f fbb pixel_gate
-xpix  vdd 0 plate col s sb p pb h hb a ab f fbb vbn vcn vpre vx vr o o n x shield pixel
++     s sb p pb h hb a ab f fbb kb pixel_gate
+xpix  vdd 0 plate col s sb p pb h hb a ab f fbb kb vbn vcn vpre vx vr o o n x shield pixel
 cf    plate 0 {cfinger}
 cl    col   0 {cline}
 .ends finger_pixel
@@ -79,8 +79,8 @@ cvpre vpre 0 90f
 cvx   vx   0 90f
 cvr   vr   0 90f
 xg    vdd 0 select vdd pre_b_line share_line amp_line fb_b_line
-+     s sb p pb h hb a ab f fbb pixel_gate
-xrep  vdd 0 col s sb p pb h hb a ab f fbb vbn vcn vpre vx vr replica
++     s sb p pb h hb a ab f fbb kb pixel_gate
+xrep  vdd 0 col s sb p pb h hb a ab f fbb kb vbn vcn vpre vx vr replica
 cl    col 0 {cline}
 .ends replica_pixel
 

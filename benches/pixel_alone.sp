@@ -30,7 +30,7 @@ rr     rs    vr     1k
 * ------------------------------------------------------------
 rhi    vdd   on     1k
 rlo    0     off    1k
-xdut   vdd 0 plate col on off off on off on off on on off
+xdut   vdd 0 plate col on off off on off on off on on off on
 +      vbn vcn vpre vx vr o o n x shield pixel
 vp     ps    0      dc {0.62*vdd}
 rp     ps    plate  1k

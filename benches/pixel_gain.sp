@@ -70,12 +70,12 @@ cfbb   fb_b   0 3f
 * ------------------------------------------------------------
 * Ridge and valley pixels
 * ------------------------------------------------------------
-xridge vdd 0 plate_r col_r sel sel_b pre pre_b share share_b amp amp_b fb fb_b
+xridge vdd 0 plate_r col_r sel sel_b pre pre_b share share_b amp amp_b fb fb_b vdd
 +      vbn vcn vpre vx vr o_r o_r n_r x_r shield_r pixel
 cfr    plate_r 0    43f
 ccolr  col_r   0    50f
 
-xvalley vdd 0 plate_v col_v sel sel_b pre pre_b share share_b amp amp_b fb fb_b
+xvalley vdd 0 plate_v col_v sel sel_b pre pre_b share share_b amp amp_b fb fb_b vdd
 +      vbn vcn vpre vx vr o_v o_v n_v x_v shield_v pixel
 cfv    plate_v 0    0.1f
 ccolv  col_v   0    50f
@@ -88,7 +88,7 @@ ccolv  col_v   0    50f
 * capacitance less eight units, so it holds N's wiring to every net (O
 * and the shield held still here), the drain junctions of the O-N short
 * and M2's gate with its tail free to move.
-xcap   vdd 0 cap_mid cap_mid vdd 0 0 vdd 0 vdd vdd 0 0 vdd
+xcap   vdd 0 cap_mid cap_mid vdd 0 0 vdd 0 vdd vdd 0 0 vdd vdd
 +      vbn vcn vpre vx vr cap_mid cap_mid cap_n vx cap_mid pixel
 vcapm  cap_mid 0    {0.603*vdd}
 vcapn  cap_n   0    dc {0.603*vdd} ac 1

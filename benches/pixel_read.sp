@@ -99,8 +99,8 @@ vonw   onws  0      {vdd}
 ronw   onws  onw    1k
 roffw  0     offw   1k
 xgatew vdd 0 onw onw onw offw offw offw
-+      sw sbw pw pbw hw hbw aw abw fw fbw pixel_gate
-xwin   vddw 0 platew colw sw sbw pw pbw hw hbw aw abw fw fbw
++      sw sbw pw pbw hw hbw aw abw fw fbw kbw pixel_gate
+xwin   vddw 0 platew colw sw sbw pw pbw hw hbw aw abw fw fbw kbw
 +      vbnw vcnw vprew vxw vrw ow ow nw xw shieldw pixel
 ccolw  colw  0      50f
 vpw    psw   0      dc 1.2
@@ -183,7 +183,8 @@ meas tran replica_m2_headroom_v find rep_m2    at=$&strobe2_at
 meas tran replica_m4_headroom_v find rep_m4    at=$&strobe2_at
 
 * largest forward bias of a junction over the three rows: p+ in the
-* shield, output-switch and read-switch wells, n+ on the signal nodes
+* shield, output-switch and read-switch wells, the park switch's p+ on
+* the shield, n+ on the signal nodes
 let junction_fwd = -1
 foreach j v(plate_ridge)-v(xdut.sh0) v(xdut.x0)-v(xdut.sh0) v(xdut.vr)-v(xdut.sh0)
 + v(xdut.o0)-v(xdut.xp0.ow) v(xdut.n0)-v(xdut.xp0.ow) v(xdut.sh0)-v(xdut.xp0.ow)
@@ -200,6 +201,7 @@ foreach j v(plate_ridge)-v(xdut.sh0) v(xdut.x0)-v(xdut.sh0) v(xdut.vr)-v(xdut.sh
 + v(xdut.o0)-v(xdut.xp0.rw) v(xdut.col)-v(xdut.xp0.rw) v(xdut.o1)-v(xdut.xp1.rw)
 + v(xdut.col)-v(xdut.xp1.rw) v(xdut.xcore.xrep.o)-v(xdut.xcore.xrep.xpix.rw)
 + v(xdut.col)-v(xdut.xcore.xrep.xpix.rw)
++ v(xdut.sh0)-v(vdd) v(xdut.sh1)-v(vdd) v(xdut.xcore.xrep.shield)-v(vdd)
   let bias = vecmax($j)
   if bias > junction_fwd
     let junction_fwd = bias

@@ -25,8 +25,8 @@ rlo    lo    off    1k
 * Precharge: P held at vpre, valley finger
 * ------------------------------------------------------------
 xgp    vdd 0 on on off off off off
-+      s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p pixel_gate
-xpre   vdd 0 plate_p col_p s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p
++      s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p kb_p pixel_gate
+xpre   vdd 0 plate_p col_p s_p sb_p p_p pb_p h_p hb_p a_p ab_p f_p fb_p kb_p
 +      vbn vcn vpre vx vr od_p o_p n_p x_p sh_p pixel
 cfp    plate_p 0    0.1f
 ccolp  col_p 0      85f
@@ -39,8 +39,8 @@ izp    0     o_p    dc 0 ac 0
 * P and X have no DC path in share; 10 GOhm to the valley share level
 * sets the operating point and is negligible at the loop crossover.
 xgs    vdd 0 on on on on off off
-+      s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s pixel_gate
-xsh    vdd 0 plate_s col_s s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s
++      s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s kb_s pixel_gate
+xsh    vdd 0 plate_s col_s s_s sb_s p_s pb_s h_s hb_s a_s ab_s f_s fb_s kb_s
 +      vbn vcn vpre vx vr od_s o_s n_s x_s sh_s pixel
 cfs    plate_s 0    0.1f
 ccols  col_s 0      85f
@@ -57,8 +57,8 @@ izs    0     o_s    dc 0 ac 0
 * (c), the ridge level (r) and the valley level (v) without touching the
 * AC loop.
 xgc    vdd 0 on on on off on on
-+      s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c pixel_gate
-xgac   vdd 0 plate_c col_c s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c
++      s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c kb_c pixel_gate
+xgac   vdd 0 plate_c col_c s_c sb_c p_c pb_c h_c hb_c a_c ab_c f_c fb_c kb_c
 +      vbn vcn vpre vx vr od_c o_c n_c x_c sh_c pixel
 cfc    plate_c 0    0.1f
 ccolc  col_c 0      85f
@@ -69,8 +69,8 @@ vzc    o_c   od_c   dc 0 ac 0
 izc    0     o_c    dc 0 ac 0
 
 xgr    vdd 0 on on on off on on
-+      s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r pixel_gate
-xgar   vdd 0 plate_r col_r s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r
++      s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r kb_r pixel_gate
+xgar   vdd 0 plate_r col_r s_r sb_r p_r pb_r h_r hb_r a_r ab_r f_r fb_r kb_r
 +      vbn vcn vpre vx vr od_r o_r n_r x_r sh_r pixel
 cfr    plate_r 0    0.1f
 ccolr  col_r 0      85f
@@ -81,8 +81,8 @@ vzr    o_r   od_r   dc 0 ac 0
 izr    0     o_r    dc 0 ac 0
 
 xgv    vdd 0 on on on off on on
-+      s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v pixel_gate
-xgav   vdd 0 plate_v col_v s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v
++      s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v kb_v pixel_gate
+xgav   vdd 0 plate_v col_v s_v sb_v p_v pb_v h_v hb_v a_v ab_v f_v fb_v kb_v
 +      vbn vcn vpre vx vr od_v o_v n_v x_v sh_v pixel
 cfv    plate_v 0    0.1f
 ccolv  col_v 0      85f

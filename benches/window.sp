@@ -53,8 +53,8 @@ xbiasw vdd 0 irefw vbnw vcnw vbpw vprew vxw vrw column_bias
 ronw   his   onw    1k
 roffw  los   offw   1k
 xgatew vdd 0 onw onw onw offw offw offw
-+      sw sbw pw pbw hw hbw aw abw fw fbw pixel_gate
-xdut   vddd 0 plate colw sw sbw pw pbw hw hbw aw abw fw fbw
++      sw sbw pw pbw hw hbw aw abw fw fbw kbw pixel_gate
+xdut   vddd 0 plate colw sw sbw pw pbw hw hbw aw abw fw fbw kbw
 +      vbnw vcnw vprew vxw vrw o o n x shield pixel
 ccolw  colw  0      50f
 vp     ps    0      dc 1.2

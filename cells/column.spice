@@ -12,9 +12,10 @@
 * Per-pixel line gating
 * ------------------------------------------------------------
 * An unselected pixel keeps pre and fb high, so its plate stays parked at
-* vpre with its OTA in unity gain, and never sees share or amp.
+* vpre with its OTA in unity gain, and never sees share or amp. Its park
+* line follows the share line instead.
 .subckt pixel_gate vdd vss select enable pre_line_b share_line amp_line fb_line_b
-+ sel sel_b pre pre_b share share_b amp amp_b fb fb_b
++ sel sel_b pre pre_b share share_b amp amp_b fb fb_b park_b
 xsel    select enable vss vss vdd vdd sel_b sky130_fd_sc_hd__nand2_1
 xseli   sel_b vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
 xpre    pre_line_b sel vss vss vdd vdd pre sky130_fd_sc_hd__nand2_1
@@ -25,6 +26,7 @@ xamp    amp_line sel vss vss vdd vdd amp_b sky130_fd_sc_hd__nand2_1
 xampi   amp_b vss vss vdd vdd amp sky130_fd_sc_hd__inv_1
 xfb     fb_line_b sel vss vss vdd vdd fb sky130_fd_sc_hd__nand2_1
 xfbi    fb vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_1
+xpark   share_line sel_b vss vss vdd vdd park_b sky130_fd_sc_hd__nand2_1
 .ends pixel_gate
 
 * ------------------------------------------------------------
@@ -66,8 +68,8 @@ xdstb   strobe vss vss vdd vdd strobe_line sky130_fd_sc_hd__buf_2
 
 * replica, selected by the controller alone
 xgr  vdd vss sel_rep vdd pre_b_line share_line amp_line fb_b_line
-+    sr sbr pr pbr hr hbr ar abr fr fbr pixel_gate
-xrep vdd vss col sr sbr pr pbr hr hbr ar abr fr fbr vbn vcn vpre vx vr replica
++    sr sbr pr pbr hr hbr ar abr fr fbr kbr pixel_gate
+xrep vdd vss col sr sbr pr pbr hr hbr ar abr fr fbr kbr vbn vcn vpre vx vr replica
 
 * comparator and bit driver
 xcmp vdd vss vth col strobe_line vbp bit_int bit_int_b comparator
@@ -123,68 +125,68 @@ xpark vdd vss col vpre s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 sr 
 
 * pixels
 xg0  vdd vss sel0 row_en pre_b_line share_line amp_line fb_b_line
-+    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 pixel_gate
-xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0
++    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 kb0 pixel_gate
+xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 kb0
 +    vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
 xg1  vdd vss sel1 row_en pre_b_line share_line amp_line fb_b_line
-+    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 pixel_gate
-xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1
++    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 kb1 pixel_gate
+xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 kb1
 +    vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
 xg2  vdd vss sel2 row_en pre_b_line share_line amp_line fb_b_line
-+    s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2 pixel_gate
-xp2  vdd vss plate2 col s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2
++    s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2 kb2 pixel_gate
+xp2  vdd vss plate2 col s2 sb2 p2 pb2 h2 hb2 a2 ab2 f2 fbb2 kb2
 +    vbn vcn vpre vx vr o2 o2 n2 x2 sh2 pixel
 xg3  vdd vss sel3 row_en pre_b_line share_line amp_line fb_b_line
-+    s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3 pixel_gate
-xp3  vdd vss plate3 col s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3
++    s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3 kb3 pixel_gate
+xp3  vdd vss plate3 col s3 sb3 p3 pb3 h3 hb3 a3 ab3 f3 fbb3 kb3
 +    vbn vcn vpre vx vr o3 o3 n3 x3 sh3 pixel
 xg4  vdd vss sel4 row_en pre_b_line share_line amp_line fb_b_line
-+    s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4 pixel_gate
-xp4  vdd vss plate4 col s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4
++    s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4 kb4 pixel_gate
+xp4  vdd vss plate4 col s4 sb4 p4 pb4 h4 hb4 a4 ab4 f4 fbb4 kb4
 +    vbn vcn vpre vx vr o4 o4 n4 x4 sh4 pixel
 xg5  vdd vss sel5 row_en pre_b_line share_line amp_line fb_b_line
-+    s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5 pixel_gate
-xp5  vdd vss plate5 col s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5
++    s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5 kb5 pixel_gate
+xp5  vdd vss plate5 col s5 sb5 p5 pb5 h5 hb5 a5 ab5 f5 fbb5 kb5
 +    vbn vcn vpre vx vr o5 o5 n5 x5 sh5 pixel
 xg6  vdd vss sel6 row_en pre_b_line share_line amp_line fb_b_line
-+    s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6 pixel_gate
-xp6  vdd vss plate6 col s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6
++    s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6 kb6 pixel_gate
+xp6  vdd vss plate6 col s6 sb6 p6 pb6 h6 hb6 a6 ab6 f6 fbb6 kb6
 +    vbn vcn vpre vx vr o6 o6 n6 x6 sh6 pixel
 xg7  vdd vss sel7 row_en pre_b_line share_line amp_line fb_b_line
-+    s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7 pixel_gate
-xp7  vdd vss plate7 col s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7
++    s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7 kb7 pixel_gate
+xp7  vdd vss plate7 col s7 sb7 p7 pb7 h7 hb7 a7 ab7 f7 fbb7 kb7
 +    vbn vcn vpre vx vr o7 o7 n7 x7 sh7 pixel
 xg8  vdd vss sel8 row_en pre_b_line share_line amp_line fb_b_line
-+    s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8 pixel_gate
-xp8  vdd vss plate8 col s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8
++    s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8 kb8 pixel_gate
+xp8  vdd vss plate8 col s8 sb8 p8 pb8 h8 hb8 a8 ab8 f8 fbb8 kb8
 +    vbn vcn vpre vx vr o8 o8 n8 x8 sh8 pixel
 xg9  vdd vss sel9 row_en pre_b_line share_line amp_line fb_b_line
-+    s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9 pixel_gate
-xp9  vdd vss plate9 col s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9
++    s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9 kb9 pixel_gate
+xp9  vdd vss plate9 col s9 sb9 p9 pb9 h9 hb9 a9 ab9 f9 fbb9 kb9
 +    vbn vcn vpre vx vr o9 o9 n9 x9 sh9 pixel
 xg10 vdd vss sel10 row_en pre_b_line share_line amp_line fb_b_line
-+    s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10 pixel_gate
-xp10 vdd vss plate10 col s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10
++    s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10 kb10 pixel_gate
+xp10 vdd vss plate10 col s10 sb10 p10 pb10 h10 hb10 a10 ab10 f10 fbb10 kb10
 +    vbn vcn vpre vx vr o10 o10 n10 x10 sh10 pixel
 xg11 vdd vss sel11 row_en pre_b_line share_line amp_line fb_b_line
-+    s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11 pixel_gate
-xp11 vdd vss plate11 col s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11
++    s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11 kb11 pixel_gate
+xp11 vdd vss plate11 col s11 sb11 p11 pb11 h11 hb11 a11 ab11 f11 fbb11 kb11
 +    vbn vcn vpre vx vr o11 o11 n11 x11 sh11 pixel
 xg12 vdd vss sel12 row_en pre_b_line share_line amp_line fb_b_line
-+    s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12 pixel_gate
-xp12 vdd vss plate12 col s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12
++    s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12 kb12 pixel_gate
+xp12 vdd vss plate12 col s12 sb12 p12 pb12 h12 hb12 a12 ab12 f12 fbb12 kb12
 +    vbn vcn vpre vx vr o12 o12 n12 x12 sh12 pixel
 xg13 vdd vss sel13 row_en pre_b_line share_line amp_line fb_b_line
-+    s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13 pixel_gate
-xp13 vdd vss plate13 col s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13
++    s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13 kb13 pixel_gate
+xp13 vdd vss plate13 col s13 sb13 p13 pb13 h13 hb13 a13 ab13 f13 fbb13 kb13
 +    vbn vcn vpre vx vr o13 o13 n13 x13 sh13 pixel
 xg14 vdd vss sel14 row_en pre_b_line share_line amp_line fb_b_line
-+    s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14 pixel_gate
-xp14 vdd vss plate14 col s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14
++    s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14 kb14 pixel_gate
+xp14 vdd vss plate14 col s14 sb14 p14 pb14 h14 hb14 a14 ab14 f14 fbb14 kb14
 +    vbn vcn vpre vx vr o14 o14 n14 x14 sh14 pixel
 xg15 vdd vss sel15 row_en pre_b_line share_line amp_line fb_b_line
-+    s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15 pixel_gate
-xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15
++    s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15 kb15 pixel_gate
+xp15 vdd vss plate15 col s15 sb15 p15 pb15 h15 hb15 a15 ab15 f15 fbb15 kb15
 +    vbn vcn vpre vx vr o15 o15 n15 x15 sh15 pixel
 .ends column
 
@@ -206,12 +208,12 @@ xpark vdd vss col vpre s0 s1 vss vss vss vss vss vss vss vss vss vss vss vss vss
 
 * pixels
 xg0  vdd vss sel0 row_en pre_b_line share_line amp_line fb_b_line
-+    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 pixel_gate
-xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0
++    s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 kb0 pixel_gate
+xp0  vdd vss plate0 col s0 sb0 p0 pb0 h0 hb0 a0 ab0 f0 fbb0 kb0
 +    vbn vcn vpre vx vr o0 o0 n0 x0 sh0 pixel
 xg1  vdd vss sel1 row_en pre_b_line share_line amp_line fb_b_line
-+    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 pixel_gate
-xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1
++    s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 kb1 pixel_gate
+xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1 kb1
 +    vbn vcn vpre vx vr o1 o1 n1 x1 sh1 pixel
 
 * read switches of the idle pixels as one wide pair, their O side near
@@ -219,10 +221,11 @@ xp1  vdd vss plate1 col s1 sb1 p1 pb1 h1 hb1 a1 ab1 f1 fbb1
 xstn   vpre  vss     col   vss    sky130_fd_pr__nfet_01v8 w=28   l=0.15 as=8.12  ad=8.12  ps=64.12  pd=64.12
 xstp   vpre  vdd     col   vdd    sky130_fd_pr__pfet_01v8 w=84   l=0.15 as=24.36 ad=24.36 ps=176.12 pd=176.12
 
-* loads of the idle pixels on the shared lines, estimates
+* loads of the idle pixels on the shared lines, estimates; the share
+* line drives two gate inputs a pixel
 cidle_en    row_en     vss 35f
 cidle_pre   pre_b_line vss 35f
-cidle_share share_line vss 35f
+cidle_share share_line vss 60f
 cidle_amp   amp_line   vss 35f
 cidle_fb    fb_b_line  vss 35f
 cidle_vbn   vbn        vss 400f

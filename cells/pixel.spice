@@ -8,7 +8,7 @@
 * The split exists only so that the stability testbench can break the
 * loop at O; every other user joins od and o.
 .subckt pixel vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b
-+ fb fb_b vbn vcn vpre vx vr od o n x shield
++ fb fb_b park_b vbn vcn vpre vx vr od o n x shield
 
 * ------------------------------------------------------------
 * OTA
@@ -104,6 +104,15 @@ xwsh   ow    fb_b    shield ow     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12
 * long, so that the overlap at the fb edge, when fb has fallen and fb_b
 * has not yet risen, moves little charge from vdd into the shield
 xwdd   ow    fb      vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* An idle pixel keeps fb closed, so O, N and the shield float together
+* with the tail off, at the level its last read left. They are parked at
+* vpre while share is high and the pixel is not selected, so that every
+* read starts at P's own level. Parking in share, not at deselection,
+* keeps the last pixel's charge off vpre during the next precharge.
+
+* idle park, shield to vpre; O and N follow through the fb switches
+xspk   shield park_b vpre  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * The PMOS halves of the read switch sit in a well (rw) of their own,
 * tied to O while the pixel is selected and to vdd while it is idle, so

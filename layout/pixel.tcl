@@ -244,7 +244,7 @@ tracks cbc {tail 20.2 shield 20.2 d1 20.8 col 20.8 od 22.0 plate 22.0 rw 22.0
             vcn 22.6 cg 23.2 o 23.8 vpre 24.4 ow 24.4 vdd 25.0}
 tracks ccd {d1 32.2 pre_b 32.2 amp 32.8 sel 32.8 sel_b 33.4 amp_b 34.0 fb 34.0 shield 34.6
             o 35.2 ow 35.8 pre 35.8 share 35.8 share_b 35.8}
-tracks cd  {vr 42.5 fb_b 43.2 x 44.0}
+tracks cd  {vr 42.5 park_b 42.5 fb_b 43.2 x 44.0}
 
 # capacitor column in the left edge strip, unit centres at a 3.6 um
 # pitch. N leaves on metal3 between units 2 and 3, which stand 1.7 um
@@ -553,6 +553,29 @@ tap n 43.0 38.5 43.6 41.5
 stub ccd ow 43.3 38.5
 rect nwell 38.9 37.7 43.9 42.3
 
+# Row D: idle park PMOS. Its well is a strip of the row C vdd well
+# reaching up across the ccd channel, so it needs no tap or vdd wire of
+# its own.
+fet xspk p 0.42 0.15 1 28.2 $row_d n
+gate xspk 0 cd park_b
+rect nwell 27.4 31.0 29.0 41.2
+
+# shield contact up to metal4
+set park_from [expr {[dict get $dev xspk end] + 0.3}]
+set park_shield 39.2
+vline m1 [sd_x xspk 0] $park_from $park_shield 0.26
+to_shield [sd_x xspk 0] $park_shield
+
+# vpre contact down to its cbc track
+set park_vpre 38.2
+set vpre_x [sd_x xspk 1]
+vline m1 $vpre_x $park_from $park_vpre 0.26
+via1 $vpre_x $park_vpre
+via2 $vpre_x $park_vpre
+vline m3 $vpre_x [expr {$track(cbc,vpre) - 0.2}] [expr {$park_vpre + 0.2}] 0.34
+via2 $vpre_x $track(cbc,vpre)
+lappend reach(cbc,vpre) $vpre_x
+
 # ------------------------------------------------------------
 # Risers between channels
 # ------------------------------------------------------------
@@ -609,7 +632,7 @@ pin vss    m1 25.4 0.2
 foreach {net channel} {
     vdd cbc  col cbc  sel cab  sel_b cab  pre ccd  pre_b ccd  share ccd  share_b ccd
     amp ccd  amp_b ccd  fb ca0  fb_b ca0  vbn ca0  vcn ca0  vpre cbc  vr cd
-    od cbc  o cbc  n nb  x cd
+    park_b cd  od cbc  o cbc  n nb  x cd
     tail cab  d1 cbc  mid cab  ow cbc  cg ca0  rw cbc
 } {
     track_pin $net $channel
