@@ -59,15 +59,15 @@ The blocks are given in the following table.
        um pitch (500 dpi). OTA with a 2/1 NMOS input pair, a 20/1 PMOS
        mirror, a cascoded tail switched by the row select. C_X, C2 and seven
        C1 units of 2 x 2 um MIM. Precharge, share, restore, X-reset,
-       feedback-short, shield and read switches, the read switch's PMOS in
-       a well tied to O while the pixel is selected.
+       feedback-short, shield, read and idle park switches, the read
+       switch's PMOS in a well tied to O while the pixel is selected.
    * - replica
-     - The pixel with a 2.545 x 2.545 um MIM in place of the finger, placed
+     - The pixel with a 2.555 x 2.555 um MIM in place of the finger, placed
        midway between the ridge and valley levels at typical.
    * - column_bias
      - Cascoded NMOS mirror from the 1 uA bench current to the selected
        pixel's tail and the comparator. vpre, vx and vr are taps of one
-       res_high_po string (0.700, 0.598 and 0.370 VDD).
+       res_high_po string (0.700, 0.382 and 0.600 VDD).
    * - dac
      - 126-unit res_high_po string, 31.5 units at each end, and a six-level
        transmission-gate tree.
@@ -153,8 +153,12 @@ shield drive are closed.
 Selects change and bit is sampled in clock 0, while row_start is high. fb
 is already high then, so a newly selected pixel starts its row with the
 short closed. A selected pixel's line follows its controller line through
-the row gate cells, and an idle pixel keeps pre and fb high. While no select
-is high, the replica's included, a switch holds the column line at vpre.
+the row gate cells, and an idle pixel keeps pre and fb high. While share
+is high, an idle pixel's park switch holds its O, N and shield at vpre, so
+that every read starts from the same state whatever the pixel last read.
+The park acts in share, after the new row's precharge, so the charge it
+takes from vpre cannot reach the pixel being read. While no select is
+high, the replica's included, a switch holds the column line at vpre.
 
 After rst_n rises, the controller leaves reset on the second rising edge,
 waits 16 clocks for the bias, and makes six replica reads, one row each,
@@ -236,9 +240,10 @@ three corners are shown below, with the level at each strobe marked.
 5.2 Trim
 --------
 
-The trim search and the 16-pixel pattern read of the column bench at
-typical are shown below. The DAC threshold steps through six decisions
-against the replica and then holds its code while the pattern is read.
+The trim search and the 16-pixel pattern of the column bench at typical,
+read in two frames, are shown below. The DAC threshold steps through six
+decisions against the replica and then holds its code while the pattern is
+read.
 
 .. image:: trim_search.png
 

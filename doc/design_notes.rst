@@ -467,3 +467,62 @@ time steps fall in the tens of picoseconds after each clock edge, and
 slower bridge edges in the controller's wrapper (1 ns instead of 100 ps)
 did not change their number. The rest of the growth in CI is not
 explained yet, and the overrun stands in signoff/pending.
+
+39. A pixel read again in the next frame
+----------------------------------------
+
+Every testbench read each pixel once after the operating point, while a
+fingerprint reader reads every pixel once a frame. With each pixel read
+again after 15 rows, the whole column at typical read the valleys 337 to
+339 mV low in the second frame and the ridges 3 mV high (bench-driven
+phases, the extracted pixel of the second revision). The column bench
+with the controller, the margin bench and the model's comparison now read
+a second frame.
+
+An idle pixel keeps fb closed with its tail off, so O, N and the shield
+float together. A valley read left them near 1.46 V, and leakage from the
+mirror lifted them to 1.53 V over the idle rows, against P at vpre (1.26
+V). At the next selection the plate floats until pre closes in clock 1,
+and the OTA, in unity gain, pulls the shield down toward P. The plate
+follows the shield through the 120 fF between them, so the OTA chases a
+target that moves with it, and O fell to 0.82 V and the plate to 0.72 V.
+The whole column showed twice the shift of a two-pixel column because the
+column line still held the previous pixel's ridge level (0.71 V) and was
+joined to O at selection. With an empty row before the second read, as on
+the two-pixel column, the valley read 149 mV low. Precharge then left the
+shield 27 mV under P when pre opened (5 mV in a first read), the shield's
+further settling carried that onto P through the same 120 fF, and P's
+share level came out 55 mV high, which the gain turned into the 337 mV.
+
+The idle pixel is now parked. A PMOS of 0.42/0.15 holds the shield, and
+through the fb switches O and N, at vpre while the share line is high and
+the pixel is not selected (a NAND of the share line and the select in the
+row gate cells drives its gate, park_b). A park at deselection was tried
+first: it fixed the repeated read (within 2 mV) but dumped the previous
+pixel's charge into vpre during the next pixel's precharge, and a ridge
+after a ridge read 21 mV above a ridge after a valley, against 7 mV
+before. Parking in amplify left 3 to 10 mV between frames. Parking in
+share keeps the charge away from every precharge and from the restore to
+vr, and left the second frame within 2 mV of the first at typical and
+within 3 mV at fast_hot (383 mV low before), with 2 to 5 mV between a
+level after a ridge and after a valley. The column line's previous level
+still reaches O at selection, and that row-to-row part stays. The park
+moved the replica from -44.8 and +50.1 mV from midway at slow_cold and
+fast_hot to an uneven spread, and its MIM was re-centred from 2.545 to
+2.555 um, which gives -47.0 and +48.0 mV (swing bench, signoff sim).
+
+40. Digital bench clock against a converged reference
+-----------------------------------------------------
+
+The second frame costs the margin deck about 2.4 times and the column deck
+about 1.7 times their time points. A digital clock into the controller's
+d_cosim input in place of the PULSE source cut the margin deck to 0.52
+times its CPU and the column deck to 0.68 times (typical, schematic pixel,
+samples 1 and 2). A d_source alone made ngspice redo time steps after the
+co-simulation had taken a clock edge ("time reversal in Icarus Shim VPI"),
+which a source that drives nothing and puts a time point 100 ps after every
+edge cured. Against a converged reference of the same sample (reltol 1e-5,
+2 ns maximum step), in which both clocks give the same levels within 2 uV,
+the PULSE deck at the sign-off's tolerances was within 0.14 mV on every
+level, but the digital deck put the replica 1.02 mV off. The decks keep the
+PULSE clock, and the CI time stays listed in signoff/pending.

@@ -106,7 +106,7 @@ set xlabel 'time (us)'
 set ylabel 'level (V)'
 set key bottom right
 set grid
-set title 'Trim against the replica, then the 16-pixel pattern, typical'
+set title 'Trim against the replica, then the 16-pixel pattern in two frames, typical'
 plot '[file join $work column.dat]' using 1:2 with lines lw 1 lc rgb '#9bb7d4' title 'column line', \\
      '[file join $work column.dat]' using 1:3 with lines lw 1.5 lc rgb '#c0392b' title 'DAC threshold', \\
      '[file join $work strobes.dat]' using 1:2 with points pt 7 ps 0.6 lc rgb '#1f5fa8' title 'line at each strobe'"

@@ -54,8 +54,8 @@ The blocks and their ports are given in the following table. Buses are spelled n
 
 | Block | File | Ports |
 |---|---|---|
-| pixel | cells/pixel.spice | vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b fb fb_b vbn vcn vpre vx vr od o n x shield |
-| replica | cells/replica.spice | vdd vss col sel sel_b pre pre_b share share_b amp amp_b fb fb_b vbn vcn vpre vx vr |
+| pixel | cells/pixel.spice | vdd vss plate col sel sel_b pre pre_b share share_b amp amp_b fb fb_b park_b vbn vcn vpre vx vr od o n x shield |
+| replica | cells/replica.spice | vdd vss col sel sel_b pre pre_b share share_b amp amp_b fb fb_b park_b vbn vcn vpre vx vr |
 | column_bias | cells/column_bias.spice | vdd vss iref vbn vcn vbp vpre vx vr |
 | comparator | cells/comparator.spice | vdd vss inp inn clk vbp bit bit_b |
 | dac | cells/dac.spice | vdd vss code0..code5 code_b0..code_b5 out |
@@ -80,7 +80,7 @@ The clock runs at 8 MHz, and a row is 16 clocks. The controller's phase lines mo
 | amp | rising edge of clock 10 | falling edge in clock 15 |
 | strobe | rising edge of clock 15 | rising edge of the next clock 0 |
 
-Clock 0 is the boundary: row_start is high, the selects change and bit is sampled. fb is high by then, so a newly selected pixel starts its row with its feedback short closed. While no select is high, the replica's included, the column line is parked at vpre.
+Clock 0 is the boundary: row_start is high, the selects change and bit is sampled. fb is high by then, so a newly selected pixel starts its row with its feedback short closed. An idle pixel keeps pre and fb high, and while share is high its park switch holds its O, N and shield at vpre, so every read starts from the same state whatever the pixel read before. While no select is high, the replica's included, the column line is parked at vpre.
 
 After rst_n rises, the controller leaves reset on the second rising edge, waits 16 clocks for the bias, and makes six replica reads, one row each. trim_done rises on the 114th rising edge, which is also the first boundary of a pixel row, and row_en follows on the falling edge half a clock later, after sel_rep has fallen.
 
