@@ -167,7 +167,7 @@ trim_done rises on the 114th rising edge, which is also the first boundary
 of a pixel row, and row_en follows on the falling edge half a clock later.
 The code is held until the next reset. A row read from precharge to the
 latched bit takes 1.69 us at slow_cold (column bench, CI run of commit
-2e297d8, extracted pixel and comparator), against the specification's 5 us.
+434edd1, extracted pixel and comparator), against the specification's 5 us.
 
 4. Operating conditions
 =======================
@@ -219,15 +219,20 @@ the model with the transistor column at the same corner.
 
 .. include:: figures_table.rst
 
-The figures that miss their rows are listed in signoff/pending with their
-attempts: the buffer's tracking error (3.2 to 3.7 mV against 1 mV, set by
-the OTA's loop gain of 44 to 74) and the replica's distance from midway
-(about -51 and +47 mV at slow_cold and fast_hot against +-40 mV, because
-its MIM load follows the capacitance corner with C_X while a finger does
-not). Both are own rows from the plan's budgets, not rows of the
-specification, and each has three recorded attempts (doc/attempts) that
-show it out of reach with this OTA and a MIM-loaded replica at the stretch
-swing. The stretch swing of 600 mV is met at every corner.
+The figures that miss their rows are listed in signoff/pending. Two have
+three recorded attempts each (doc/attempts) that show them out of reach
+with this OTA and a MIM-loaded replica at the stretch swing: the buffer's
+tracking error (3.2 to 3.7 mV against 1 mV, set by the OTA's loop gain of
+44 to 74) and the replica's distance from midway (-47.0 and +48.0 mV at
+slow_cold and fast_hot against +-40 mV, because its MIM load follows the
+capacitance corner with C_X while a finger does not). The valley spread
+(11.1 to 11.6 mV) and, at fast_hot, the replica spread (10.2 mV) miss their
+10 mV on a new draw of the mismatch samples, which the added park devices
+changed; on that draw the column with its park switches held off spreads
+the same (design notes, section 41), and no attempt is recorded yet. All
+four are own rows from the plan's budgets, not rows of the specification.
+The stretch swing of 600 mV is met at every corner, and every level of the
+second frame lies within 2.9 mV of the first (repeat_read).
 
 5.1 Levels on the column line
 -----------------------------
@@ -272,10 +277,14 @@ share levels, a fit of G and V_os to the amplified levels, and the time
 constants from the valley pixel's waveforms. A staircase across the DAC
 level gives the comparator's offset and delay. A supply ramp gives the
 bias start, and five DAC instances give the DAC errors. The bench never
-uses the swing that the model is compared with. The bench then reads the swing bench's pattern
-through the model and through the transistor column and prints the
-difference of the two swings. The parameters are given in the following
-table.
+uses the swing that the model is compared with. The bench then reads the
+swing bench's pattern through the model and through the transistor column,
+which reads pixels 0 to 3 once more in a second frame, and holds the
+model's swing to the worse of the two frames' transistor swings. In the CI
+run of commit 434edd1 the model gave 792, 714 and 859 mV at typical,
+slow_cold and fast_hot against 764, 707 and 808 mV in the first frame and
+773, 709 and 816 mV in the second, 6.3 % apart at most. The parameters are
+given in the following table.
 
 .. include:: model_table.rst
 
@@ -359,7 +368,7 @@ The routed block has no DRC violation from the router, in an 80 x 80 um
 die. The clock is 8 MHz, and every output must settle
 within 10 ns of the edge that launches it, because neighbouring phases are
 only 62.5 ns apart at the analog switches. comp_bit is given half a clock
-after the strobe. The figures come from the CI run of commit 2e297d8 in a clean clone (flow
+after the strobe. The figures come from the CI run of commit 434edd1 in a clean clone (flow
 bench and the flow's own reports in build/flow).
 
 8. Layout
@@ -381,7 +390,8 @@ signoff/comparator.toml). The cells are given in the following table.
      - 40 um met5 plate, met4 shield, grounded via wall from met1 to met5;
        input pair A B B A and mirror A A B B B B A A with dummies; seven C1
        units and C2 in one column beside the plate, C2 in the middle, C_X
-       in the top strip; read-switch PMOS in a well of their own
+       in the top strip; read-switch PMOS in a well of their own; idle
+       park PMOS in row D in an n-well on vdd
    * - comparator
      - 71.6 x 25.3 um
      - preamplifier pair common-centroid with interleaved loads and
@@ -397,7 +407,7 @@ signoff/comparator.toml). The cells are given in the following table.
 Four slips that a designer could make are planted as patches on a copy
 of the project by the sign-off run, and each must fail a check that passes
 without it. They are given in the following table, with the figures of
-the CI run of commit 2e297d8 in a clean clone, where every one was caught.
+the CI run of commit 434edd1 in a clean clone, where every one was caught.
 
 .. list-table::
    :header-rows: 1
@@ -431,9 +441,8 @@ Hz to 1 GHz, with the bias resistors on N standing in for the charge that
 the feedback short leaves there, and adds the charge sampled on P and X at
 the ends of precharge and share, taken as 2 kT / (C_P + C_X) at P for a
 valley and multiplied by G. The comparator's own noise is not included.
-The results are given in the following table (the CI run of commit 119448e,
-before the second revision; these estimates were not rerun on this
-revision).
+The results are given in the following table (model bench, the CI run of
+commit 434edd1 in a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -443,21 +452,22 @@ revision).
      - slow_cold
      - fast_hot
    * - Gain-mode noise on the line, .noise
-     - 1.35 mV
-     - 1.23 mV
-     - 1.51 mV
+     - 1.38 mV
+     - 1.28 mV
+     - 1.52 mV
    * - Read noise on the line, rms
-     - 3.3 mV
-     - 2.7 mV
-     - 3.6 mV
+     - 3.4 mV
+     - 3.0 mV
+     - 3.9 mV
 
-The largest estimate, 3.6 mV at fast_hot, is under 2 % of the smallest
-trim margin, 192.8 mV at slow_cold.
+The largest estimate, 3.9 mV at fast_hot, is under 2 % of the smallest
+trim margin, 281.7 mV at slow_cold.
 
-The CPU time of the longest runs in the same CI run, which loaded all 8
-cores, is given in the following table in seconds of ngspice analysis
-time. These are measurements of one machine under load and serve as
-estimates for another.
+The time of the longest runs in the same CI run, which loaded all 8 cores,
+is given in the following table in seconds of ngspice analysis time
+(elapsed time of each single-threaded run). These are measurements of one
+machine under load and serve as estimates for another; the README gives
+the machine-independent counts.
 
 .. list-table::
    :header-rows: 1
@@ -466,22 +476,43 @@ estimates for another.
      - typical
      - slow_cold
      - fast_hot
-   * - column deck
-     - 779
-     - 791
-     - 752
-   * - margin sample, mean (largest) of 20
-     - 80 (88)
-     - 83 (93)
-     - 77 (85)
+   * - column deck, two frames
+     - 2318
+     - 2440
+     - 2296
+   * - margin sample, two frames, mean (largest) of 20
+     - 432 (490)
+     - 484 (527)
+     - 447 (534)
    * - reset_read
-     - 144
-     - 141
-     - 141
-   * - swing
-     - 60
-     - 54
-     - 49
+     - 399
+     - 357
+     - 417
+   * - swing, two frames
+     - 477
+     - 483
+     - 459
 
-The whole of ``.ci/run`` took 22.5 minutes on 8 cores and 167
+The whole of ``.ci/run`` took 85.3 minutes on 8 cores and 656
 CPU-minutes.
+
+11. Limitations
+===============
+
+The sign-off leaves out the following, and none of it is claimed here.
+
+- Antenna rules and metal density are not checked on the drawn cells.
+- The extraction takes capacitance only, with no wire resistance, and its
+  wiring capacitance is nominal at every corner while the MIMs follow
+  their corner.
+- The cells have no LEF or other abstract view.
+- Only the pixel and the comparator are drawn. The column bias, the DAC,
+  the line drivers, the row gate cells with their park NANDs, the column
+  line park and the column as one cell are schematics with estimated wire
+  loads, and the trim logic is placed and routed on its own, not with the
+  column.
+- The controller runs as RTL through d_cosim in the column benches, so
+  the column's supply current leaves out its logic (section 7 gives the
+  flow's estimate).
+- Noise is an estimate (section 10), and the mismatch rows rest on 20
+  fixed-seed samples a corner.

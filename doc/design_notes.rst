@@ -526,3 +526,19 @@ edge cured. Against a converged reference of the same sample (reltol 1e-5,
 the PULSE deck at the sign-off's tolerances was within 0.14 mV on every
 level, but the digital deck put the replica 1.02 mV off. The decks keep the
 PULSE clock, and the CI time stays listed in signoff/pending.
+
+41. Spread rows on a new mismatch draw
+--------------------------------------
+
+With the park switches in place the spread rows read 9.47, 11.06 and 9.24
+mV (ridge, valley, replica) at typical over 20 samples, against 7.60, 8.40
+and 6.32 mV before, and the valley row now misses its 10 mV at every
+corner. The park cannot move the first frame's levels by that much, and a
+run with the new devices in place but every park held off (park_b tied
+high in the gate cells, margin bench, 20 samples at typical) read 9.65,
+11.03 and 9.26 mV. The added transistors change the kit's mismatch draw
+for the same seeds, and the rows had been met on one draw of 20 samples
+with little room. On the new draw the second frame without the park
+spread the valley by 17.7 mV and left 238 mV of trim margin, against 358.7
+mV with it. The rows stay open in signoff/pending; the design fix is more
+area in the input pair and the mirror.

@@ -236,7 +236,7 @@ simulates the extracted pixel and comparator, and the pixel rows from
      - The replica's spread over the capacitance corners grows with the
        swing beyond +-40 mV.
      - own row
-     - The stretch row first. MIM resized to 2.545 um to centre the
+     - The stretch row first. MIM resized (2.555 um) to centre the
        spread; three recorded attempts (doc/attempts, replica midway).
      - replica_midway -50.8 and +47.4 mV at slow_cold and fast_hot,
        listed. At the crossings with the MIMs high and low (pixel_read,
@@ -281,6 +281,30 @@ simulates the extracted pixel and comparator, and the pixel rows from
        the rising edge of clock 10; amplify holds 5 clocks to the strobe.
      - logic_bench and ctrl_tb; dac_settle 394 ns worst (slow_cold) against
        875 ns; read 0 errors at every corner.
+
+1.2 Repeated reads
+------------------
+
+A read of the landed column in continuous frames found one more case, given
+in the following table with the figures of the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - S6
+     - A pixel read again a frame later read its valley up to 264 mV low
+       at typical (column bench).
+     - blocks trim_margin
+     - Idle O, N and shield parked at vpre in share (design notes, section
+       39).
+     - column, margin and model read two frames; repeat_read 2.9 mV
+       (fast_hot) against 10 mV.
 
 2. Crossings
 ============

@@ -15,24 +15,27 @@ MADCAP is a read-out column for a capacitive fingerprint sensor on SKY130, suppl
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. The main figures of the CI run of commit 2e297d8 in a clean clone (`signoff run signoff/madcap.toml`) are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring.
+The datasheet (doc/datasheet.rst) gives every row of the specification and every own row at each corner, with its source and run, and the model, the trim logic, the layout, the planted faults and the estimates. The main figures of the CI run of commit 434edd1 in a clean clone (`signoff run signoff/madcap.toml`) are given in the following table. The pixel and the comparator are their extracted layouts there, and the bias, DAC, line drivers and controller bridges are schematics with estimated column wiring. The column, margin and swing benches read each pixel in two frames, and each figure is the worse of the two.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Ridge-to-valley swing at the comparator input | 765 mV | 707 mV | 809 mV | at least 350 mV (stretch 600 mV) |
-| 16-pixel pattern after trim, pixel errors | 0 | 0 | 0 | 0 |
+| Ridge-to-valley swing at the comparator input | 761 mV | 707 mV | 805 mV | at least 350 mV (stretch 600 mV) |
+| 16-pixel pattern after trim, read in two frames, pixel errors | 0 | 0 | 0 | 0 |
+| Level of a pixel read again a frame later against its first read, worst | 2.8 mV | 1.8 mV | 2.9 mV | at most 10 mV (own row) |
 | Row read, precharge to latched bit | | 1.69 us | | at most 5 us (stretch 2 us) |
 | Column supply current over a row cycle, controller logic not included (its flow estimate is in section 7 of the datasheet) | 21.6 uA | | | at most 60 uA |
-| Trim margin, worst of 20 mismatch samples a corner | | 292 mV | | at least 100 mV |
-| Trimmed code from either end, worst of 60 samples | 16 | | | at least 2 codes |
-| Buffer and gain-mode phase margins, worst | | 94.5 deg (gain) | 78.6 deg (buffer) | at least 55 deg |
-| Model against transistors on the swing, worst | | | 6.25 % | within 10 % |
+| Trim margin, worst of 20 mismatch samples a corner and of two frames | | 282 mV | | at least 100 mV |
+| Trimmed code from either end, worst of 60 samples | | 15 | | at least 2 codes |
+| Buffer and gain-mode phase margins, worst | | 94.3 deg (gain) | 78.7 deg (buffer) | at least 55 deg |
+| Model against transistors on the swing, worst of two frames | | | 6.28 % | within 10 % |
 | Trim logic: bench failures, unknown outputs after reset | 0, 0 | | | 0 |
 | Trim logic routed: violations, setup and hold slack (slow and fast Liberty, 5 % derate) | 0, 7.85 ns, 0.113 ns | | | 0, at least 0 |
 
-Two own rows stay unmet with three recorded attempts each (doc/attempts) and stand in signoff/pending, which CI prints: the buffer's tracking error (3.2 to 3.7 mV against 1 mV) and the replica's distance from midway (-50.8 and +47.4 mV at slow_cold and fast_hot against +-40 mV), which the wider swing costs. The read switch now meets its 100 kOhm at slow_cold (76.6 kOhm) with its PMOS in a well of their own. The column reads with no error at every corner.
+An idle pixel's O, N and shield are parked at vpre while the share line is high, so a pixel read again a frame later reads within 3 mV of its first read. Before that switch, its second-frame valley read up to 264 mV low at typical (column bench) and the margin to the threshold fell from 377 to 125 mV (design notes, section 39).
 
-The last `.ci/run`, of commit 70ee069 in a clean clone with ../shared beside it and an empty HOME and nothing else running, passed and took 48.3 minutes of wall time on 8 cores and 348.7 CPU-minutes in all (user and system time of the run), against the 30 minutes and 200 CPU-minutes it must keep to. An earlier clean-clone run of 2e297d8 took 48.0 minutes and 331.6 CPU-minutes. The longest runs were the 60 margin samples (234 s of CPU each on average, 289 s at most) and the column deck (1256 to 1373 s a corner), against 78 to 81 s and 711 to 767 s before the second revision. The overrun stands in signoff/pending, and on a 2-core machine this run would not finish inside CI's 120 minutes.
+Four own rows stand unmet in signoff/pending, which CI prints. Two have three recorded attempts each (doc/attempts): the buffer's tracking error (3.2 to 3.7 mV against 1 mV) and the replica's distance from midway (-47.0 and +48.0 mV at slow_cold and fast_hot against +-40 mV), which the wider swing costs. The valley spread (11.1 to 11.6 mV) and the replica spread at fast_hot (10.2 mV) miss their 10 mV sigma on a new draw of the 20 mismatch samples, which the added park devices changed; on that draw the column with its park switches held off spreads the same (design notes, section 41), and no attempt is recorded yet. The column reads with no error at every corner.
+
+The clean-clone `.ci/run` of commit 434edd1 (../shared beside it, an empty HOME, nothing else running) took 85.3 minutes of wall time on 8 cores and 656 CPU-minutes in all (user and system time of the run), against the 20 minutes and 120 CPU-minutes it must keep to; its madcap.toml ended SIGNOFF FAIL on the two spread rows, which now stand in signoff/pending. The longest runs are the 60 margin samples and the three column decks, both of which now read two frames. A margin sample at typical (sample 1) makes 39,885 accepted time points and 135,567 transient iterations, and took 487 s of CPU alone on the machine and 432 to 484 s of ngspice analysis time on average a corner in the CI run. The column deck at typical makes 67,621 accepted time points and 239,426 iterations, and took 2372 s of CPU alone and 2296 to 2440 s a corner in the CI run. The overrun stands in signoff/pending, and on a 2-core machine this run would not finish inside CI's 120 minutes.
 
 ## 2. Set-up and use
 
@@ -90,10 +93,10 @@ The pixel and the comparator are drawn by Magic Tcl scripts from the kit's devic
 
 | Cell | Size | Layout | Own row, extracted: typical, slow_cold, fast_hot |
 |---|---|---|---|
-| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; seven C1 units and C2 in one column beside the plate with C2 in the middle and dummies at the ends, C_X in the top strip; read-switch PMOS in a well of their own | tracking slope 0.988, 0.985, 0.989; gain 6.32, 6.31, 6.27 |
+| pixel | 50.8 x 50.8 um | 40 um met5 plate, met4 shield beneath, grounded via wall from met1 to met5 that abuts in a column; input pair A B B A and mirror A A B B B B A A with dummies; seven C1 units and C2 in one column beside the plate with C2 in the middle and dummies at the ends, C_X in the top strip; read-switch PMOS in a well of their own; idle park PMOS in row D beside the shield well | tracking slope 0.988, 0.985, 0.989; gain 6.32, 6.31, 6.27 |
 | comparator | 71.6 x 25.3 um | preamplifier pair common-centroid, its loads interleaved with dummies, StrongARM symmetric, SR latch beside it | preamplifier gain 12.35, 14.30, 10.17 |
 
-The own-row figures come from `signoff run signoff/pixel.toml` and `signoff run signoff/comparator.toml` on commit 00362f0. Both extracted netlists are simulated in the column. The extracted plate came out at 120.4 fF to the shield, the shield at 27.8 fF to vss and the plate at 10.0 fF to vss, and N at 5.88 fF to vss (from `signoff extract signoff/pixel.toml pixel` on the same commit). The MIM column stands in the strip between the plate and the wall, so N sees only 0.39 fF of the plate and 1.80 fF of the shield (Design notes, sections 20 and 31).
+The own-row figures come from `signoff run signoff/pixel.toml` and `signoff run signoff/comparator.toml` in the CI run of commit 434edd1 in a clean clone. Both extracted netlists are simulated in the column. The extracted plate came out at 120.4 fF to the shield, the shield at 27.6 fF to vss and the plate at 10.0 fF to vss, and N at 5.88 fF to vss (from `signoff extract signoff/pixel.toml pixel` on commit 05a251b). The MIM column stands in the strip between the plate and the wall, so N sees only 0.39 fF of the plate and 1.80 fF of the shield (Design notes, sections 20 and 31).
 
 ![pixel layout](doc/pixel_layout.png)
 ![comparator layout](doc/comparator_layout.png)
